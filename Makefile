@@ -1,0 +1,69 @@
+# Yarrin build and checks
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/yarrin.toml
+CORNER ?= tt
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+RTL := rtl/yarrin_sequencer.sv
+SEQ_VVP := build/rtl/yarrin_sequencer.vvp
+SEQ_JSON := build/rtl/yarrin_sequencer.json
+SEQ_CELLS := build/rtl/yarrin_sequencer_cells.spice
+GMID := build/gmid/.done
+
+.PHONY: all build venv gmid coefficients test check modulator clean
+
+all: build modulator
+
+build: venv $(SEQ_VVP) $(SEQ_CELLS)
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Sequencer: RTL for d_cosim, gate netlist on the kit's cells
+$(SEQ_VVP): $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+$(SEQ_JSON): $(RTL)
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $<; synth -top yarrin_sequencer -flatten; \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+		hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+		stat -liberty $(LIBERTY); write_json $@"
+
+$(SEQ_CELLS): $(SEQ_JSON) $(VENV)/.done yarrin/gatenetlist.py
+	$(PY) -m yarrin.gatenetlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+		--top yarrin_sequencer --ports "clk en bias_en int_reset valid VDD VSS"
+
+# Sizing tables and loop coefficients
+gmid: $(GMID)
+
+$(GMID): yarrin/gmid.py $(VENV)/.done
+	$(PY) -m yarrin.gmid
+	touch $@
+
+coefficients: venv
+	$(PY) -m yarrin.coefficients
+
+# Main job: the modulator bench at one corner
+modulator: build
+	$(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER)
+
+test: build
+	$(PY) -m pytest -q tests
+
+check: test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+First integrator settling: worst-case step in phi2, loaded by the second integrator
+.include ../spice/yarrin_int1.spice
+.include ../spice/yarrin_int2.spice
+.include ../spice/yarrin_bias.spice
+.include ../spice/yarrin_ota.spice
+.include ../spice/yarrin_cmfb.spice
+.include ../spice/yarrin_int1_sc.spice
+.include ../spice/yarrin_int2_sc.spice
+.include ../spice/yarrin_comp.spice
+.include ../spice/yarrin_dac.spice
+.include ../spice/yarrin_clkgen.spice
+
+.param vdd=1.2 vref=0.6
+.param period=195.3125n
+* release in phi1 of the cycle whose phi2 is timed
+.param trel={16*period + period/2}
+.param tstop={trel + period}
+
+Vdd vdd 0 {vdd}
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 100
+Ccm vcm 0 10n
+Vrp refp_s 0 {vdd/2 + vref/2}
+Rrp refp_s refp 100
+Crp refp 0 10n
+Vrn refn_s 0 {vdd/2 - vref/2}
+Rrn refn_s refn 100
+Crn refn 0 10n
+
+* Negative full scale against a +1 decision: the largest step, g1 (u - y)
+Vip inp_s 0 {vdd/2 - vref/2}
+Rip inp_s inp 1k
+Vin inn_s 0 {vdd/2 + vref/2}
+Rin inn_s inn 1k
+
+* Clock, bias enable and reset from 50 ohm drivers
+Vclk clk_s 0 pulse(0 {vdd} {period/4} 0.5n 0.5n {period/2 - 0.5n} {period})
+Rclk clk_s clki 50
+Vben ben_s 0 {vdd}
+Rben ben_s ben 50
+Vbenb benb_s 0 0
+Rbenb benb_s benb 50
+Vrst rst_s 0 pwl(0 {vdd} {trel} {vdd} {trel + 0.5n} 0)
+Rrst rst_s rst 50
+Vrstb rstb_s 0 pwl(0 0 {trel} 0 {trel + 0.5n} {vdd})
+Rrstb rstb_s rstb 50
+
+* Decision held at +1, as the comparator would give it
+Vq q_s 0 {vdd}
+Rq q_s q 50
+Vqb qb_s 0 0
+Rqb qb_s qb 50
+Vdone done_s 0 {vdd}
+Rdone done_s done 50
+
+XBIAS vdd 0 ben benb vbp vbpc vbnc vbn vcmi yarrin_bias
+XCLK vdd 0 clki ben p1 p1b p1d p1db p2 p2b p2d p2db lat yarrin_clkgen
+XDAC vdd 0 q qb done p2d dp dpb dn dnb yarrin_dac
+XINT1 vdd 0 inp inn refp refn vcm vcmi vbp vbpc vbnc vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v1p v1m yarrin_int1
+XINT2 vdd 0 inp inn v1p v1m refp refn vcm vcmi vbp vbpc vbnc vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v2p v2m yarrin_int2
+XCOMP vdd 0 v1p v1m v2p v2m vcm p1 p1b p2 p2b lat dout doutb decided yarrin_comp
+
+.tran 0.05n {tstop}
+.control
+save v(p2) v(v1p) v(v1m)
+run
+let v1 = v(v1p) - v(v1m)
+wrdata settle.txt v(p2) v1
+echo "simulated = 1"
+.endc
+.end

@@ -1,0 +1,68 @@
+Yarrin modulator: wake-up from power-down and +0.15 V DC conversion
+.include ../spice/yarrin.spice
+.include ../spice/yarrin_bias.spice
+.include ../spice/yarrin_ota.spice
+.include ../spice/yarrin_cmfb.spice
+.include ../spice/yarrin_int1_sc.spice
+.include ../spice/yarrin_int2_sc.spice
+.include ../spice/yarrin_comp.spice
+.include ../spice/yarrin_dac.spice
+.include ../spice/yarrin_clkgen.spice
+.include ../spice/yarrin_buf.spice
+
+.param vdd=1.2 vref=0.6
+.param period=195.3125n vin=0.15
+.param ten=0.5u
+.param tstop={ten + 287*period}
+
+* Sequencer as RTL in Icarus, behind bridges that switch like a cell output
+.model seqrtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/yarrin_sequencer.vvp"]
+.model seqin adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)
+.model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.subckt yarrin_sequencer clk en bias_en int_reset valid VDD VSS
+ain [clk en] [clk_d en_d] seqin
+aseq [clk_d en_d] [bias_d reset_d valid_d] seqrtl
+aout [bias_d reset_d valid_d] [bias_a reset_a valid_a] seqout
+* output resistance of a small cell
+Rb bias_a bias_en 2k
+Rr reset_a int_reset 2k
+Rv valid_a valid 2k
+.ends
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 100
+Ccm vcm 0 10n
+Vrp refp_s 0 {vdd/2 + vref/2}
+Rrp refp_s refp 100
+Crp refp 0 10n
+Vrn refn_s 0 {vdd/2 - vref/2}
+Rrn refn_s refn 100
+Crn refn 0 10n
+
+* Bridge output: +0.15 V differential through 1 kohm each side
+Vip inp_s 0 {vdd/2 + vin/2}
+Rip inp_s inp 1k
+Vin inn_s 0 {vdd/2 - vin/2}
+Rin inn_s inn 1k
+
+* Clock and enable drivers
+Vclk clk_s 0 pulse(0 {vdd} {period/4} 0.5n 0.5n {period/2 - 0.5n} {period})
+Rclk clk_s clk 50
+Ven en_s 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd})
+Ren en_s en 50
+
+XDUT vdd 0 inp inn refp refn vcm clk en dout valid yarrin
+Cdout dout 0 50f
+Cvalid valid 0 50f
+
+.tran 0.1n {tstop}
+.control
+save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst)
+run
+let idd = -i(vdd)
+wrdata modulator.txt v(clk) v(en) v(valid) v(dout) idd v(xdut.p2d) v(xdut.done) v(xdut.rst)
+echo "simulated = 1"
+.endc
+.end

@@ -1,0 +1,65 @@
+Yarrin power-down: sequencer on the kit's cells, clock stopped low in one copy and high in the other
+.include ../spice/yarrin.spice
+.include ../spice/yarrin_bias.spice
+.include ../spice/yarrin_ota.spice
+.include ../spice/yarrin_cmfb.spice
+.include ../spice/yarrin_int1_sc.spice
+.include ../spice/yarrin_int2_sc.spice
+.include ../spice/yarrin_comp.spice
+.include ../spice/yarrin_dac.spice
+.include ../spice/yarrin_clkgen.spice
+.include ../spice/yarrin_buf.spice
+.include ../build/rtl/yarrin_sequencer_cells.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=1.2 vref=0.6
+.param period=195.3125n
+.param ten=0.2u toff=2u tstop=4u
+.param ncycles={round(toff/period) + 4}
+
+* Supplies: one a copy, so each current is seen alone
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+
+* References and inputs, shared
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 100
+Ccm vcm 0 10n
+Vrp refp_s 0 {vdd/2 + vref/2}
+Rrp refp_s refp 100
+Crp refp 0 10n
+Vrn refn_s 0 {vdd/2 - vref/2}
+Rrn refn_s refn 100
+Crn refn 0 10n
+Vip inp_s 0 {vdd/2}
+Ripa inp_s inpa 1k
+Ripb inp_s inpb 1k
+Vin inn_s 0 {vdd/2}
+Rina inn_s inna 1k
+Rinb inn_s innb 1k
+
+* Enable: up, then down with the clock running
+Ven en_s 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd} {toff} {vdd} {toff + 0.5n} 0)
+Rena en_s ena 50
+Renb en_s enb 50
+
+* Clocks: copy A stops low, copy B stops high, about four cycles after EN falls
+Vclka clka_s 0 pulse(0 {vdd} {period/4} 0.5n 0.5n {period/2 - 0.5n} {period} {ncycles})
+Vclkb clkb_s 0 pulse({vdd} 0 {3*period/4} 0.5n 0.5n {period/2 - 0.5n} {period} {ncycles})
+Rclka clka_s clka 50
+Rclkb clkb_s clkb 50
+
+XA vdda 0 inpa inna refp refn vcm clka ena douta valida yarrin
+XB vddb 0 inpb innb refp refn vcm clkb enb doutb validb yarrin
+Cda douta 0 50f
+Cva valida 0 50f
+Cdb doutb 0 50f
+Cvb validb 0 50f
+
+.tran 1n {tstop}
+.meas tran idd_low avg i(vdda) from={tstop - 0.5u} to={tstop}
+.meas tran idd_high avg i(vddb) from={tstop - 0.5u} to={tstop}
+.meas tran idd_low_ua param='-idd_low*1e6'
+.meas tran idd_high_ua param='-idd_high*1e6'
+.meas tran idd_ua param='max(-idd_low, -idd_high)*1e6'
+.end

@@ -1,0 +1,42 @@
+Sampling switch of the first integrator: time constant with the 1 kohm source, 0.24 to 0.84 V
+.include ../spice/yarrin_int1_sc.spice
+
+.param vdd=1.08 vref=0.6 level=0.24
+
+Vdd vdd 0 {vdd}
+Vcmi vcmi 0 0.3
+Vcm vcm 0 {vdd/2}
+Vrp refp 0 {vdd/2 + vref/2}
+Vrn refn 0 {vdd/2 - vref/2}
+
+* phi1 with the delayed phase held on, everything else off
+Von on 0 {vdd}
+Voff off 0 0
+
+* 10 mV step through the bridge's 1 kohm
+Vs src 0 pwl(0 {level - 5m} 10n {level - 5m} 10.05n {level + 5m})
+Rs src inp 1k
+Rn vcm inn 1k
+
+XDUT vdd 0 inp inn refp refn vcmi vcmi vcmi vcm vcm on off on off off on off on off on off on yarrin_int1_sc
+
+.tran 0.01n 60n
+.control
+let levels = vector(7)*0.1 + 0.24
+let worst = 0
+let k = 0
+while k < length(levels)
+  alterparam level = $&levels[$&k]
+  reset
+  run
+  meas tran t63 when v(xdut.botp)=$&levels[$&k]+1.32e-3 rise=1
+  let tau = (t63 - 10.025n)*1e9
+  echo "tau_at_$&k = $&tau"
+  if tau > worst
+    let worst = tau
+  end
+  let k = k + 1
+end
+echo "tau_ns = $&worst"
+.endc
+.end

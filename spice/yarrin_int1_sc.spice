@@ -1,0 +1,124 @@
+* First integrator: switches and capacitor array
+.subckt yarrin_int1_sc VDD VSS INP INN REFP REFN VCMI VGP VGM OUTP OUTM P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
+
+* Input sampling gates, bottom plates
+* sized by time constant: (1k source + 1.9k at 0.54 V, ss_cold) x 1.65 pF = 4.8 ns
+XSINP_N BOTP P1D INP VSS sg13_lv_nmos w=24u l=0.13u ng=4
+XSINP_P BOTP P1DB INP VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XSINN_N BOTM P1D INN VSS sg13_lv_nmos w=24u l=0.13u ng=4
+XSINN_P BOTM P1DB INN VDD sg13_lv_pmos w=24u l=0.13u ng=4
+
+* Reference switches, bottom plates
+* REFP passes on PMOS and REFN on NMOS, each with 0.84 V of drive at 1.08 V
+XRPP_P BOTP DPB REFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XRPN_N BOTP DN REFN VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XRMN_N BOTM DP REFN VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XRMP_P BOTM DNB REFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+
+* Top plates to VCMI in phi1
+* opens first, at a fixed 0.3 V, so its charge injection is signal independent
+XTCP TOPP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u
+XTCM TOPM P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u
+
+* Top plates to the virtual grounds in phi2
+* 8/0.13 with 0.78 V drive: about 0.2 ns with Cs1, little junction on the summing node
+XTGP TOPP P2 VGM VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XTGM TOPM P2 VGP VSS sg13_lv_nmos w=8u l=0.13u ng=2
+
+* Reset: both plates of the feedback capacitors shorted across
+XRSG VGP RST VGM VSS sg13_lv_nmos w=2u l=0.13u
+XRSO_N OUTP RST OUTM VSS sg13_lv_nmos w=4u l=0.13u
+XRSO_P OUTP RSTB OUTM VDD sg13_lv_pmos w=4u l=0.13u
+
+* Cs1, 7 units of 214 fF each side, top plate towards the summing node
+XCS1P1 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1P2 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1P3 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1P4 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1P5 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1P6 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1P7 TOPP BOTP cap_cmim w=11.95u l=11.95u
+XCS1M1 TOPM BOTM cap_cmim w=11.95u l=11.95u
+XCS1M2 TOPM BOTM cap_cmim w=11.95u l=11.95u
+XCS1M3 TOPM BOTM cap_cmim w=11.95u l=11.95u
+XCS1M4 TOPM BOTM cap_cmim w=11.95u l=11.95u
+XCS1M5 TOPM BOTM cap_cmim w=11.95u l=11.95u
+XCS1M6 TOPM BOTM cap_cmim w=11.95u l=11.95u
+XCS1M7 TOPM BOTM cap_cmim w=11.95u l=11.95u
+
+* Cf1, 32 units each side: INP's charge reaches OUTP
+XCF1P1 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P2 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P3 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P4 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P5 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P6 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P7 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P8 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P9 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P10 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P11 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P12 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P13 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P14 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P15 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P16 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P17 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P18 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P19 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P20 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P21 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P22 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P23 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P24 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P25 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P26 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P27 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P28 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P29 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P30 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P31 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P32 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1M1 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M2 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M3 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M4 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M5 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M6 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M7 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M8 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M9 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M10 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M11 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M12 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M13 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M14 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M15 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M16 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M17 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M18 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M19 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M20 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M21 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M22 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M23 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M24 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M25 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M26 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M27 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M28 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M29 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M30 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M31 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M32 VGP OUTM cap_cmim w=11.95u l=11.95u
+
+* Wire loads (estimates)
+XWBP BOTP VSS cparasitic c=40f
+XWBM BOTM VSS cparasitic c=40f
+XWTP TOPP VSS cparasitic c=25f
+XWTM TOPM VSS cparasitic c=25f
+XWGP VGP VSS cparasitic c=20f
+XWGM VGM VSS cparasitic c=20f
+XWOP OUTP VSS cparasitic c=30f
+XWOM OUTM VSS cparasitic c=30f
+.ends yarrin_int1_sc

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from yarrin.measure import RecordError, bit_mean, crossings, read_wrdata, settle_time
+
+PERIOD = 195.3125e-9
+
+
+def clock(cycles, points=40):
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    return t, np.where((t % PERIOD) < PERIOD / 2, 1.2, 0.0)
+
+
+def test_crossings_find_each_edge_and_its_direction():
+    t, v = clock(10)
+    rising, falling = crossings(t, v, 0.6, +1), crossings(t, v, 0.6, -1)
+    assert len(rising) == 9 and len(falling) == 10
+    assert np.all(falling[:9] < rising)
+
+
+def test_bit_mean_of_a_known_pattern():
+    t = np.linspace(0, 400 * PERIOD, 400 * 40 + 1)
+    edges = np.arange(1, 399) * PERIOD
+    # bit k is held from the middle of cycle k-1 to the middle of cycle k: one in four is low
+    index = np.floor(t / PERIOD + 0.5).astype(int)
+    dout = np.where(index % 4 == 0, 0.0, 1.2)
+    assert bit_mean(edges, t, dout, 1.2, 3, 200) == pytest.approx(0.5)
+    assert bit_mean(edges, t, 1.2 - dout, 1.2, 3, 200) == pytest.approx(-0.5)
+
+
+def test_bit_mean_refuses_a_short_record_and_a_middle_level():
+    t = np.linspace(0, 10 * PERIOD, 401)
+    edges = np.arange(1, 10) * PERIOD
+    with pytest.raises(RecordError, match="clock edges"):
+        bit_mean(edges, t, np.full_like(t, 1.2), 1.2, 0, 200)
+    with pytest.raises(RecordError, match="between levels"):
+        bit_mean(edges, t, np.full_like(t, 0.6), 1.2, 0, 5)
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 100e-9, 20001)
+    tau = 5e-9
+    v = 0.3 * (1 - np.exp(-t / tau))
+    # 0.1% of the step is reached after tau * ln(1000), measured against the end value
+    expected = -tau * np.log(1e-3 + np.exp(-100e-9 / tau))
+    assert settle_time(t, v, 0.0, 100e-9, 1e-3) == pytest.approx(expected, rel=0.01)
+    assert settle_time(t, -v, 0.0, 100e-9, 1e-3) == pytest.approx(expected, rel=0.01)
+    # a twice slower edge takes twice as long
+    slow = 0.3 * (1 - np.exp(-t / (2 * tau)))
+    assert settle_time(t, slow, 0.0, 100e-9, 1e-3) > 1.9 * expected
+
+
+def test_settle_time_refuses_a_flat_or_unsettled_signal():
+    t = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(RecordError, match="too small"):
+        settle_time(t, np.zeros_like(t), 0.0, 100e-9, 1e-3)
+    with pytest.raises(RecordError, match="too few"):
+        settle_time(t, t, 0.0, 1e-12, 1e-3)
+
+
+def test_wrdata_missing_and_garbled(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1e-9 x\n")
+    with pytest.raises(RecordError, match="garbled"):
+        read_wrdata(garbled, ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(RecordError, match="columns"):
+        read_wrdata(short, ["a", "b", "c"])
+    good = read_wrdata(short, ["a", "b"])
+    assert good["b"][1][0] == 2

@@ -1,0 +1,162 @@
+"""Figures from the testbenches' transient records (ngspice wrdata files)."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair per vector, as {name: (t, v)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RecordError(f"{path} is garbled: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise RecordError(f"{path} has {table.shape[1]} columns for {len(names)} vectors")
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path} holds a value that is not a number")
+    return {name: (table[:, 2 * k], table[:, 2 * k + 1]) for k, name in enumerate(names)}
+
+
+def crossings(t, v, level, direction):
+    """Times where v crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    above = v > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(t, v, times):
+    return np.interp(times, t, v)
+
+
+def bit_mean(clock_edges, t, dout, vdd, first, count):
+    """Mean of the +/-1 bitstream that a host sees on the rising clock edges first .. first + count - 1."""
+    if first < 0 or first + count > len(clock_edges):
+        raise RecordError(f"the record holds {len(clock_edges)} clock edges, not {first + count}")
+    levels = sample(t, dout, clock_edges[first:first + count])
+    middle = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(middle):
+        raise RecordError(f"DOUT is between levels at {int(middle.sum())} sampling edges")
+    return float(np.mean(np.where(levels > vdd / 2, 1.0, -1.0)))
+
+
+def settle_time(t, v, start, stop, fraction):
+    """Time after start at which v last leaves a band of fraction times its step, the step being v(stop) - v(start)."""
+    window = (t >= start) & (t <= stop)
+    if window.sum() < 10:
+        raise RecordError("the settling window holds too few points")
+    tw, vw = t[window], v[window]
+    initial, final = vw[0], vw[-1]
+    step = final - initial
+    if abs(step) < 1e-6:
+        raise RecordError("the step is too small to time")
+    outside = np.nonzero(np.abs(vw - final) > fraction * abs(step))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(tw):
+        raise RecordError("the signal never settles inside the window")
+    return float(tw[last + 1] - start)
+
+
+def modulator(folder, vdd, settle_cycles=56, cycles=200):
+    data = read_wrdata(folder / "modulator.txt", ["clk", "en", "valid", "dout", "idd", "p2d", "done", "rst"])
+    t, clk = data["clk"]
+    half = vdd / 2
+    rising = crossings(t, clk, half, +1)
+    en_rise = crossings(*data["en"], half, +1)
+    valid_rise = crossings(*data["valid"], half, +1)
+    if len(en_rise) != 1 or len(valid_rise) < 1:
+        raise RecordError(f"EN rose {len(en_rise)} times and VALID {len(valid_rise)} times")
+    figures = {"wake_us": (valid_rise[0] - en_rise[0]) * 1e6}
+
+    # bits on the rising edges after VALID
+    first = int(np.searchsorted(rising, valid_rise[0]))
+    figures["mean"] = bit_mean(rising, *data["dout"], vdd, first, cycles)
+    stop = rising[first + cycles - 1]
+    start = rising[first]
+
+    # supply power while converting
+    ti, idd = data["idd"]
+    window = (ti >= start) & (ti <= stop)
+    figures["power_mw"] = float(np.trapezoid(idd[window], ti[window]) / (stop - start) * vdd * 1e3)
+
+    # host timing: DOUT must change well away from the rising edge
+    td, dout = data["dout"]
+    changes = np.sort(np.concatenate([crossings(td, dout, half, +1), crossings(td, dout, half, -1)]))
+    changes = changes[(changes > start) & (changes < stop)]
+    if len(changes) == 0:
+        raise RecordError("DOUT never changes while converting")
+    before = rising[np.searchsorted(rising, changes) - 1]
+    after = rising[np.searchsorted(rising, changes)]
+    figures["dout_hold_ns"] = float(np.min(changes - before) * 1e9)
+    figures["dout_setup_ns"] = float(np.min(after - changes) * 1e9)
+
+    # decision against the delayed phase 2
+    p2d_rise = crossings(*data["p2d"], half, +1)
+    done_rise = crossings(*data["done"], half, +1)
+    p2d_rise = p2d_rise[(p2d_rise > start) & (p2d_rise < stop)]
+    margins = []
+    for edge in p2d_rise:
+        earlier = done_rise[done_rise <= edge + 50e-9]
+        if len(earlier) == 0:
+            raise RecordError("no decision near a phi2d edge")
+        margins.append(edge - earlier[-1])
+    figures["bit_margin_ns"] = float(np.min(margins) * 1e9)
+
+    rst_fall = crossings(*data["rst"], half, -1)
+    if len(rst_fall) < 1:
+        raise RecordError("the integrators were never released")
+    figures["release_us"] = (rst_fall[0] - en_rise[0]) * 1e6
+    return figures
+
+
+def settle(folder, vdd):
+    data = read_wrdata(folder / "settle.txt", ["p2", "v1"])
+    t, p2 = data["p2"]
+    rise = crossings(t, p2, vdd / 2, +1)
+    fall = crossings(t, p2, vdd / 2, -1)
+    if len(rise) < 1:
+        raise RecordError("phi2 never rose")
+    start = rise[0]
+    ends = fall[fall > start]
+    if len(ends) < 1:
+        raise RecordError("phi2 never fell")
+    tv, v1 = data["v1"]
+    return {"settle_ns": settle_time(tv, v1, start, ends[0], 1e-3) * 1e9,
+            "step_mv": float((np.interp(ends[0], tv, v1) - np.interp(start, tv, v1)) * 1e3)}
+
+
+BENCHES = {"modulator": modulator, "settle": settle}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if math.isnan(args.vdd):
+        raise RecordError("the supply voltage is not given")
+    for name, value in BENCHES[args.bench](Path(args.folder), args.vdd).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
