@@ -20,7 +20,7 @@ GMID := build/gmid/.done
 
 all: build modulator
 
-build: venv $(SEQ_VVP) $(SEQ_CELLS)
+build: venv $(SEQ_VVP) $(SEQ_CELLS) $(GMID)
 
 venv: $(VENV)/.done
 

@@ -22,20 +22,19 @@ XDUT vdd 0 inp inn refp refn vcmi vcmi vcmi vcm vcm on off on off off on off on 
 
 .tran 0.01n 60n
 .control
-let levels = vector(7)*0.1 + 0.24
 let worst = 0
-let k = 0
-while k < length(levels)
-  alterparam level = $&levels[$&k]
+foreach lvl 0.24 0.34 0.44 0.54 0.64 0.74 0.84
+  alterparam level = $lvl
   reset
   run
-  meas tran t63 when v(xdut.botp)=$&levels[$&k]+1.32e-3 rise=1
+  let target = $lvl + 1.32e-3
+  meas tran t63 when v(xdut.botp)=$&target rise=1
   let tau = (t63 - 10.025n)*1e9
-  echo "tau_at_$&k = $&tau"
+  echo "tau_at_$lvl = $&tau"
   if tau > worst
     let worst = tau
   end
-  let k = k + 1
+  destroy
 end
 echo "tau_ns = $&worst"
 .endc

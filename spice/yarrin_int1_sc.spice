@@ -2,11 +2,11 @@
 .subckt yarrin_int1_sc VDD VSS INP INN REFP REFN VCMI VGP VGM OUTP OUTM P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
 
 * Input sampling gates, bottom plates
-* sized by time constant: (1k source + 1.9k at 0.54 V, ss_cold) x 1.65 pF = 4.8 ns
-XSINP_N BOTP P1D INP VSS sg13_lv_nmos w=24u l=0.13u ng=4
-XSINP_P BOTP P1DB INP VDD sg13_lv_pmos w=24u l=0.13u ng=4
-XSINN_N BOTM P1D INN VSS sg13_lv_nmos w=24u l=0.13u ng=4
-XSINN_P BOTM P1DB INN VDD sg13_lv_pmos w=24u l=0.13u ng=4
+* sized by time constant: (1k source + 1.5k at 0.54 V, ss_cold) x 1.65 pF = 4.2 ns
+XSINP_N BOTP P1D INP VSS sg13_lv_nmos w=48u l=0.13u ng=8
+XSINP_P BOTP P1DB INP VDD sg13_lv_pmos w=48u l=0.13u ng=8
+XSINN_N BOTM P1D INN VSS sg13_lv_nmos w=48u l=0.13u ng=8
+XSINN_P BOTM P1DB INN VDD sg13_lv_pmos w=48u l=0.13u ng=8
 
 * Reference switches, bottom plates
 * REFP passes on PMOS and REFN on NMOS, each with 0.84 V of drive at 1.08 V
@@ -46,7 +46,7 @@ XCS1M5 TOPM BOTM cap_cmim w=11.95u l=11.95u
 XCS1M6 TOPM BOTM cap_cmim w=11.95u l=11.95u
 XCS1M7 TOPM BOTM cap_cmim w=11.95u l=11.95u
 
-* Cf1, 32 units each side: INP's charge reaches OUTP
+* Cf1, 31 units each side: INP's charge reaches OUTP
 XCF1P1 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P2 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P3 VGM OUTP cap_cmim w=11.95u l=11.95u
@@ -78,7 +78,6 @@ XCF1P28 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P29 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P30 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P31 VGM OUTP cap_cmim w=11.95u l=11.95u
-XCF1P32 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1M1 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M2 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M3 VGP OUTM cap_cmim w=11.95u l=11.95u
@@ -110,7 +109,6 @@ XCF1M28 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M29 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M30 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M31 VGP OUTM cap_cmim w=11.95u l=11.95u
-XCF1M32 VGP OUTM cap_cmim w=11.95u l=11.95u
 
 * Wire loads (estimates)
 XWBP BOTP VSS cparasitic c=40f

@@ -62,6 +62,10 @@ XC4P15 T4P B4P cap_cmim w=7u l=7u
 XC4P16 T4P B4P cap_cmim w=7u l=7u
 XC4P17 T4P B4P cap_cmim w=7u l=7u
 XC4P18 T4P B4P cap_cmim w=7u l=7u
+XC4P19 T4P B4P cap_cmim w=7u l=7u
+XC4P20 T4P B4P cap_cmim w=7u l=7u
+XC4P21 T4P B4P cap_cmim w=7u l=7u
+XC4P22 T4P B4P cap_cmim w=7u l=7u
 XC4M1 T4M B4M cap_cmim w=7u l=7u
 XC4M2 T4M B4M cap_cmim w=7u l=7u
 XC4M3 T4M B4M cap_cmim w=7u l=7u
@@ -80,16 +84,22 @@ XC4M15 T4M B4M cap_cmim w=7u l=7u
 XC4M16 T4M B4M cap_cmim w=7u l=7u
 XC4M17 T4M B4M cap_cmim w=7u l=7u
 XC4M18 T4M B4M cap_cmim w=7u l=7u
+XC4M19 T4M B4M cap_cmim w=7u l=7u
+XC4M20 T4M B4M cap_cmim w=7u l=7u
+XC4M21 T4M B4M cap_cmim w=7u l=7u
+XC4M22 T4M B4M cap_cmim w=7u l=7u
 
 * C5, inverted input and the DAC
 XC5P1 T5P B5P cap_cmim w=7u l=7u
 XC5P2 T5P B5P cap_cmim w=7u l=7u
 XC5P3 T5P B5P cap_cmim w=7u l=7u
 XC5P4 T5P B5P cap_cmim w=7u l=7u
+XC5P5 T5P B5P cap_cmim w=7u l=7u
 XC5M1 T5M B5M cap_cmim w=7u l=7u
 XC5M2 T5M B5M cap_cmim w=7u l=7u
 XC5M3 T5M B5M cap_cmim w=7u l=7u
 XC5M4 T5M B5M cap_cmim w=7u l=7u
+XC5M5 T5M B5M cap_cmim w=7u l=7u
 
 * Cf2
 XCF2P1 VGM OUTP cap_cmim w=7u l=7u
@@ -113,6 +123,12 @@ XCF2P18 VGM OUTP cap_cmim w=7u l=7u
 XCF2P19 VGM OUTP cap_cmim w=7u l=7u
 XCF2P20 VGM OUTP cap_cmim w=7u l=7u
 XCF2P21 VGM OUTP cap_cmim w=7u l=7u
+XCF2P22 VGM OUTP cap_cmim w=7u l=7u
+XCF2P23 VGM OUTP cap_cmim w=7u l=7u
+XCF2P24 VGM OUTP cap_cmim w=7u l=7u
+XCF2P25 VGM OUTP cap_cmim w=7u l=7u
+XCF2P26 VGM OUTP cap_cmim w=7u l=7u
+XCF2P27 VGM OUTP cap_cmim w=7u l=7u
 XCF2M1 VGP OUTM cap_cmim w=7u l=7u
 XCF2M2 VGP OUTM cap_cmim w=7u l=7u
 XCF2M3 VGP OUTM cap_cmim w=7u l=7u
@@ -134,6 +150,12 @@ XCF2M18 VGP OUTM cap_cmim w=7u l=7u
 XCF2M19 VGP OUTM cap_cmim w=7u l=7u
 XCF2M20 VGP OUTM cap_cmim w=7u l=7u
 XCF2M21 VGP OUTM cap_cmim w=7u l=7u
+XCF2M22 VGP OUTM cap_cmim w=7u l=7u
+XCF2M23 VGP OUTM cap_cmim w=7u l=7u
+XCF2M24 VGP OUTM cap_cmim w=7u l=7u
+XCF2M25 VGP OUTM cap_cmim w=7u l=7u
+XCF2M26 VGP OUTM cap_cmim w=7u l=7u
+XCF2M27 VGP OUTM cap_cmim w=7u l=7u
 
 * Wire loads (estimates)
 XWB4P B4P VSS cparasitic c=20f

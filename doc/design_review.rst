@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and got only the specification, the plan and
+the locked limits. Each line below is a fault they showed with a concrete case, the fix that is now in
+the design, and the test or run that covers it. Where the part that covers a line is not built yet,
+the line names that part and the item stays on ``signoff/pending``. Two cases came from a second
+reading of the plan (S1 and S2); they were checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10/0.13 um transmission gate at 1.08 V and -40 C reads 4.6 kohm at mid-rail, so switches
+       sized for a fixed resistance load the summing node with about 2 pF.
+     - Serious
+     - OTA inputs and top plates at VCMI = 0.3 V with a PMOS-input OTA. Top-plate, virtual-ground
+       and reset switches are NMOS. Only bottom-plate gates pass mid-rail and are sized by time
+       constant.
+     - ``switch`` bench, row ``switch_tau`` (at most 5 ns from 0.24 to 0.84 V, every corner);
+       ``integ1_settle``.
+   * - R2
+     - With the switch capacitance and the hot rsil counted, 250 uS gives 104 ns to 0.1%.
+     - Serious
+     - gm of at least 400 uS at ss_hot, about 570 uS at tt, within 250 uA.
+     - ``integ1_settle.settle_ns`` and the unity gain in ``ota1_loop``.
+   * - R3
+     - Quantisation of the real loop is 85 dB, not 98 dB, and OTA flicker noise is not cancelled,
+       so the 80 dB stretch could not close.
+     - Serious
+     - Noise budget rebuilt from the simulated loop, sampled thermal and flicker OTA noise, and kT/C
+       with the top-plate parasitic.
+     - ``model.sndr_db`` with noise from .noise (model not built yet, pending).
+   * - R4
+     - Summing capacitors that sample like Cs1 add a cycle of delay (mean 0.17 for +0.15 V); the
+       DAC could switch before the comparator has decided.
+     - Serious
+     - Summing capacitors float on the comparator side in phi1 and reset in phi2; the comparator
+       fires on the fall of phi1; the DAC switches on phi2d and decision-done.
+     - ``tests/test_coefficients.py`` rejects an added delay; ``modulator.bit_margin_ns`` prints the
+       margin between the decision and phi2d.
+   * - R5
+     - OTA2 has 77 degrees in phi2 but about 51 degrees in phi1, where beta is 0.89.
+     - Serious
+     - Loop benches measure differential and common-mode loops in phi1, phi2 and reset, each with
+       its own loads, and report the worst.
+     - ``ota1_loop`` and ``ota2_loop`` print every phase.
+   * - R6
+     - With the switches frozen, the CMFB node and summing nodes float, so AC figures would come
+       from a railed OTA.
+     - Serious
+     - Bench-only DC paths below 1 Hz set the operating point, which each AC bench prints and
+       checks before it reports.
+     - ``ota1_loop``, ``ota2_loop``, ``ota1_psrr``.
+   * - R7
+     - RTL in d_cosim draws no leakage, and a CLK stopped high from a 1.2 V driver under-drives
+       PMOS at 1.32 V.
+     - Serious
+     - Drivers swing to the corner's VDD; the powerdown bench runs the sequencer's gate netlist on
+       the kit's cells, entering power-down with CLK running and then stopping it low in one copy
+       and high in another.
+     - ``powerdown.idd_ua`` at every corner.
+   * - R8
+     - A 0.5 ns EN pulse can clear some counter flops and not others, so VALID returns within two
+       cycles.
+     - Serious
+     - Raw EN low gates the bias enable and VALID off at once; the count and VALID clear
+       synchronously from the synchronised EN.
+     - ``tests/rtl/tb_sequencer.sv`` (100 ns pulse); pulses of 0.1 to 2 ns at random phases go in
+       the sequencer bench (not built yet, pending).
+   * - R9
+     - Flops start at random when VDD ramps with EN high; VALID can rise before any reset.
+     - Serious
+     - EN must be low while VDD ramps (port table); EN low clears the synchroniser.
+     - Power-up case in ``tests/rtl/tb_sequencer.sv``; Icarus reset test in the sequencer bench
+       (pending). A power-on clear inside the macro is not planned.
+   * - R10
+     - A 200-cycle mean carries a window term of up to 0.0125, so a perfect model misses 0.02 in
+       2.6% of cases.
+     - Serious
+     - Each mean is corrected by its own first-integrator state change over the window.
+     - ``model_dc.mean_error`` (model not built yet, pending).
+   * - R11
+     - Twelve to sixteen long transients with ngspice's default threads took 30 to 40 minutes.
+     - Serious
+     - One thread a run, eight long runs in CI, faults on short benches.
+     - The CI log gives the run time of each bench; the modulator bench's time at ss_cold is in the
+       README.
+   * - R12
+     - Sets 1 and 6 tie in sensitivity.
+     - Minor
+     - The tie goes to the set whose first integrator carries the unshaped error (set 1).
+     - Selection test in both candidate orders.
+   * - R13
+     - A 16-cycle reset hold is shorter than the 5 us start-up row.
+     - Minor
+     - 26 cycles of reset hold; VALID at 84 cycles (16.4 us).
+     - ``tests/rtl/tb_sequencer.sv`` counts the edges; ``modulator.release_us`` and the bias
+       current at the release.
+   * - R14
+     - Hot with best-case rsil at 1.08 V leaves about 0.39 V of swing.
+     - Minor
+     - gm/ID tables at ff, 1.08 V, 105 C with best-case passives, and the OTA sized there.
+     - ``yarrin.gmid`` corner ``ff_lv_hot``; the crossing run of the OTA bench.
+   * - R15
+     - v2 reaches 11 full scales at 0.9 of full scale DC; no overload recovery was planned.
+     - Minor
+     - The selection reports the largest DC input that keeps every swing in range.
+     - ``doc/coefficients.md``; the 1.2 FS recovery run comes with the model (pending).
+   * - R16
+     - The power sum was misstated and switch lines were undercounted.
+     - Minor
+     - Restated from the chosen sizes.
+     - ``modulator.power_mw`` at tt.
+   * - S1
+     - EN drops and CLK stops before two more edges. The synchroniser still holds 1, so when EN
+       returns with CLK the bias enable and VALID rise at once over a dead bias and unreset
+       integrators. A 100 ns EN pulse between edges does the same.
+     - Serious
+     - Raw EN low clears the synchroniser asynchronously; it is released through CLK. The bias
+       enable and VALID are gated by its output, and the count clears while it is low.
+     - ``tests/rtl/tb_sequencer.sv`` (stopped clock and 100 ns pulse); both cases go in the
+       sequencer bench when it is built.
+   * - S2
+     - The plan did not say which CLK level phi1 follows. With phi1 high while CLK is low, DOUT
+       changes a few ns after the rising CLK edge, so a host sampling on that edge has no hold
+       margin at the fast corner.
+     - Serious
+     - phi1 is high while CLK is high, DOUT changes after CLK falls, and the host samples DOUT on
+       rising CLK.
+     - Rows ``dout_hold`` and ``dout_setup`` (at least 50 ns each) on the modulator bench.
