@@ -10,7 +10,6 @@ First integrator settling: worst-case step in phi2, loaded by the second integra
 .include ../spice/yarrin_dac.spice
 .include ../spice/yarrin_clkgen.spice
 
-.param vdd=1.2 vref=0.6
 .param period=195.3125n
 * release in phi1 of the cycle whose phi2 is timed
 .param trel={16*period + period/2}
@@ -58,14 +57,17 @@ XCLK vdd 0 clki ben p1 p1b p1d p1db p2 p2b p2d p2db lat yarrin_clkgen
 XDAC vdd 0 q qb done p2d dp dpb dn dnb yarrin_dac
 XINT1 vdd 0 inp inn refp refn vcm vcmi vbp vbpc vbnc vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v1p v1m yarrin_int1
 XINT2 vdd 0 inp inn v1p v1m refp refn vcm vcmi vbp vbpc vbnc vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v2p v2m yarrin_int2
-XCOMP vdd 0 v1p v1m v2p v2m vcm p1 p1b p2 p2b lat dout doutb decided yarrin_comp
+XCOMP vdd 0 v1p v1m v2p v2m vcm p2 p2b lat dout decp decm decided yarrin_comp
 
-.tran 0.05n {tstop}
+* The summing nodes have no DC path of their own, so a 1 Tohm shunt on every node lets the
+* operating point solve.
+.option rshunt=1e12
+.tran 0.1n {tstop}
 .control
-save v(p2) v(v1p) v(v1m)
+save v(p2) v(v1p) v(v1m) v(rst)
 run
 let v1 = v(v1p) - v(v1m)
-wrdata settle.txt v(p2) v1
+wrdata settle.txt v(p2) v1 v(rst)
 echo "simulated = 1"
 .endc
 .end

@@ -10,14 +10,15 @@ Yarrin modulator: wake-up from power-down and +0.15 V DC conversion
 .include ../spice/yarrin_clkgen.spice
 .include ../spice/yarrin_buf.spice
 
-.param vdd=1.2 vref=0.6
 .param period=195.3125n vin=0.15
 .param ten=0.5u
 .param tstop={ten + 287*period}
 
 * Sequencer as RTL in Icarus, behind bridges that switch like a cell output
 .model seqrtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/yarrin_sequencer.vvp"]
-.model seqin adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)
+* One threshold: a band between two would pass X, and Verilog counts 0 to X and X to 1 as two
+* rising edges.
+.model seqin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .subckt yarrin_sequencer clk en bias_en int_reset valid VDD VSS
 ain [clk en] [clk_d en_d] seqin
@@ -57,12 +58,17 @@ XDUT vdd 0 inp inn refp refn vcm clk en dout valid yarrin
 Cdout dout 0 50f
 Cvalid valid 0 50f
 
-.tran 0.1n {tstop}
+* The comparator's summing nodes have no DC path of their own, so a 1 Tohm shunt on every node
+* lets the operating point solve. A relative tolerance of 1e-3 halves the run time, and the
+* bitstream mean over 200 cycles does not need 1e-4.
+.option rshunt=1e12 reltol=1e-3
+.tran 1n {tstop}
 .control
-save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst)
+save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
 run
 let idd = -i(vdd)
-wrdata modulator.txt v(clk) v(en) v(valid) v(dout) idd v(xdut.p2d) v(xdut.done) v(xdut.rst)
+let itail = -@n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
+wrdata modulator.txt v(clk) v(en) v(valid) v(dout) idd v(xdut.p2d) v(xdut.done) v(xdut.rst) itail
 echo "simulated = 1"
 .endc
 .end

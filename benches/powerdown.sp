@@ -12,14 +12,15 @@ Yarrin power-down: sequencer on the kit's cells, clock stopped low in one copy a
 .include ../build/rtl/yarrin_sequencer_cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vdd=1.2 vref=0.6
 .param period=195.3125n
-.param ten=0.2u toff=2u tstop=4u
-.param ncycles={round(toff/period) + 4}
+.param tramp=50n ten=0.2u toff=2u tstop=4u
+.param ncycles={floor(toff/period + 0.5) + 4}
 
 * Supplies: one a copy, so each current is seen alone
-Vdda vdda 0 {vdd}
-Vddb vddb 0 {vdd}
+* Both ramp up from zero with EN low, as they would at power-on. Started at the full supply, the
+* operating point of the two copies with their cell flops failed every gmin and source step.
+Vdda vdda 0 pwl(0 0 {tramp} {vdd})
+Vddb vddb 0 pwl(0 0 {tramp} {vdd})
 
 * References and inputs, shared
 Vcm vcm_s 0 {vdd/2}

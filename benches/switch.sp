@@ -1,7 +1,7 @@
 Sampling switch of the first integrator: time constant with the 1 kohm source, 0.24 to 0.84 V
 .include ../spice/yarrin_int1_sc.spice
 
-.param vdd=1.08 vref=0.6 level=0.24
+.param level=0.24
 
 Vdd vdd 0 {vdd}
 Vcmi vcmi 0 0.3

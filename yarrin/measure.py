@@ -75,7 +75,8 @@ def settle_time(t, v, start, stop, fraction):
 
 
 def modulator(folder, vdd, settle_cycles=56, cycles=200):
-    data = read_wrdata(folder / "modulator.txt", ["clk", "en", "valid", "dout", "idd", "p2d", "done", "rst"])
+    data = read_wrdata(folder / "modulator.txt",
+                       ["clk", "en", "valid", "dout", "idd", "p2d", "done", "rst", "itail"])
     t, clk = data["clk"]
     half = vdd / 2
     rising = crossings(t, clk, half, +1)
@@ -123,13 +124,23 @@ def modulator(folder, vdd, settle_cycles=56, cycles=200):
     if len(rst_fall) < 1:
         raise RecordError("the integrators were never released")
     figures["release_us"] = (rst_fall[0] - en_rise[0]) * 1e6
+
+    # first OTA's tail current at the release, against its value while converting
+    tt, itail = data["itail"]
+    figures["bias_release_ua"] = float(abs(np.interp(rst_fall[0], tt, itail)) * 1e6)
+    window = (tt >= start) & (tt <= stop)
+    figures["bias_converting_ua"] = float(abs(np.mean(itail[window])) * 1e6)
     return figures
 
 
 def settle(folder, vdd):
-    data = read_wrdata(folder / "settle.txt", ["p2", "v1"])
+    data = read_wrdata(folder / "settle.txt", ["p2", "v1", "rst"])
     t, p2 = data["p2"]
+    release = crossings(*data["rst"], vdd / 2, -1)
+    if len(release) != 1:
+        raise RecordError(f"the reset fell {len(release)} times")
     rise = crossings(t, p2, vdd / 2, +1)
+    rise = rise[rise > release[0]]
     fall = crossings(t, p2, vdd / 2, -1)
     if len(rise) < 1:
         raise RecordError("phi2 never rose")

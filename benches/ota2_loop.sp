@@ -1,0 +1,297 @@
+OTA2 loop gain in the second integrator, phi1, phi2 and reset
+.include ../spice/yarrin_bias.spice
+.include ../spice/yarrin_ota.spice
+.include ../spice/yarrin_cmfb.spice
+.include ../spice/yarrin_int2_sc.spice
+
+* supply, references and input
+Vdd vdd 0 {vdd}
+Vcmsrc vcms 0 {vdd/2}
+Rcm vcms vcm 100
+Ccm vcm 0 10n
+Vrefp refps 0 {vdd/2+vref/2}
+Rrefp refps refp 100
+Crefp refp 0 10n
+Vrefn refns 0 {vdd/2-vref/2}
+Rrefn refns refn 100
+Crefn refn 0 10n
+Vinp inps 0 {vdd/2}
+Rinp inps inp 1k
+Vinn inns 0 {vdd/2}
+Rinn inns inn 1k
+
+* switch controls held at DC, one selector per phase group
+Vsel1 sel1 0 1
+Vsel2 sel2 0 0
+Vseld seld 0 0
+Vselr selr 0 0
+Bp1 p1s 0 V=v(vdd)*v(sel1)
+Bp1b p1bs 0 V=v(vdd)*(1-v(sel1))
+Bp2 p2s 0 V=v(vdd)*v(sel2)
+Bp2b p2bs 0 V=v(vdd)*(1-v(sel2))
+Bdp dps 0 V=v(vdd)*v(seld)
+Bdpb dpbs 0 V=v(vdd)*(1-v(seld))
+Brst rsts 0 V=v(vdd)*v(selr)
+Brstb rstbs 0 V=v(vdd)*(1-v(selr))
+Rp1 p1s p1 50
+Rp1d p1s p1d 50
+Rp1b p1bs p1b 50
+Rp1db p1bs p1db 50
+Rp2 p2s p2 50
+Rp2b p2bs p2b 50
+Rdp dps dp 50
+Rdpb dpbs dpb 50
+Vdn dn 0 0
+Bdnb dnb 0 V=v(vdd)
+Rrst rsts rst 50
+Rrstb rstbs rstb 50
+Bben ben 0 V=v(vdd)
+Vbenb benb 0 0
+
+* bias, shared by both OTAs as in the macro
+XBIAS vdd 0 ben benb vbp vbpc vbnc vbn vcmi yarrin_bias
+XOTAX vdd 0 vcmi vcmi ox1 ox2 vbn vbp vbpc vbnc vbn yarrin_ota
+
+* second integrator with its OTA and CMFB, opened at the OTA inputs and at CMC
+* v1 stands at VCM, where OTA1's output sits.
+XSC vdd 0 inp inn vcm vcm refp refn vcmi vgp vgm outp outm p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb yarrin_int2_sc
+XOTA vdd 0 ginp ginm outp outm gcmc vbp vbpc vbnc vbn yarrin_ota
+XCMFB vdd 0 outp outm cmc vcm vbn p1 p1b p2 p2b yarrin_cmfb
+
+* comparator front end: summing capacitors, their switches and the latch inputs
+* 9 units on v1 and 11 on v2 a side, 73.5 fF each. In phi1 the bottom plates follow v1 and v2
+* while the top plates float on the latch inputs; phi2 returns both plates to VCM. The v1 plates
+* go to VCM as well.
+XCV1P1 sump b1p cap_cmim w=7u l=7u
+XCV1P2 sump b1p cap_cmim w=7u l=7u
+XCV1P3 sump b1p cap_cmim w=7u l=7u
+XCV1P4 sump b1p cap_cmim w=7u l=7u
+XCV1P5 sump b1p cap_cmim w=7u l=7u
+XCV1P6 sump b1p cap_cmim w=7u l=7u
+XCV1P7 sump b1p cap_cmim w=7u l=7u
+XCV1P8 sump b1p cap_cmim w=7u l=7u
+XCV1P9 sump b1p cap_cmim w=7u l=7u
+XCV2P1 sump b2p cap_cmim w=7u l=7u
+XCV2P2 sump b2p cap_cmim w=7u l=7u
+XCV2P3 sump b2p cap_cmim w=7u l=7u
+XCV2P4 sump b2p cap_cmim w=7u l=7u
+XCV2P5 sump b2p cap_cmim w=7u l=7u
+XCV2P6 sump b2p cap_cmim w=7u l=7u
+XCV2P7 sump b2p cap_cmim w=7u l=7u
+XCV2P8 sump b2p cap_cmim w=7u l=7u
+XCV2P9 sump b2p cap_cmim w=7u l=7u
+XCV2P10 sump b2p cap_cmim w=7u l=7u
+XCV2P11 sump b2p cap_cmim w=7u l=7u
+XCV1M1 summ b1m cap_cmim w=7u l=7u
+XCV1M2 summ b1m cap_cmim w=7u l=7u
+XCV1M3 summ b1m cap_cmim w=7u l=7u
+XCV1M4 summ b1m cap_cmim w=7u l=7u
+XCV1M5 summ b1m cap_cmim w=7u l=7u
+XCV1M6 summ b1m cap_cmim w=7u l=7u
+XCV1M7 summ b1m cap_cmim w=7u l=7u
+XCV1M8 summ b1m cap_cmim w=7u l=7u
+XCV1M9 summ b1m cap_cmim w=7u l=7u
+XCV2M1 summ b2m cap_cmim w=7u l=7u
+XCV2M2 summ b2m cap_cmim w=7u l=7u
+XCV2M3 summ b2m cap_cmim w=7u l=7u
+XCV2M4 summ b2m cap_cmim w=7u l=7u
+XCV2M5 summ b2m cap_cmim w=7u l=7u
+XCV2M6 summ b2m cap_cmim w=7u l=7u
+XCV2M7 summ b2m cap_cmim w=7u l=7u
+XCV2M8 summ b2m cap_cmim w=7u l=7u
+XCV2M9 summ b2m cap_cmim w=7u l=7u
+XCV2M10 summ b2m cap_cmim w=7u l=7u
+XCV2M11 summ b2m cap_cmim w=7u l=7u
+XSB1PN b1p p1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XSB1PP b1p p1b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSB2PN b2p p1 outp 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XSB2PP b2p p1b outp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSB1MN b1m p1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XSB1MP b1m p1b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSB2MN b2m p1 outm 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XSB2MP b2m p1b outm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XRB1PN b1p p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+XRB1PP b1p p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
+XRB2PN b2p p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+XRB2PP b2p p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
+XRSUMPN sump p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+XRSUMPP sump p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
+XRB1MN b1m p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+XRB1MP b1m p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
+XRB2MN b2m p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+XRB2MP b2m p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
+XRSUMMN summ p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+XRSUMMP summ p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
+XLATP vdd sump vdd 0 sg13_lv_nmos w=8u l=0.13u ng=4
+XLATM vdd summ vdd 0 sg13_lv_nmos w=8u l=0.13u ng=4
+XWSP sump 0 cparasitic c=10f
+XWSM summ 0 cparasitic c=10f
+* The floating summing nodes get a DC path like the others below; without it the cold
+* operating point fails to converge.
+Rdsp vcm dsp1 1G
+Ldsp dsp1 sump 1T
+Rdsm vcm dsm1 1G
+Ldsm dsm1 summ 1T
+
+* loop openings, voltage and current injection at each (Middlebrook)
+* Each source runs from the return side to the OTA pin, so the current towards the return is -i(V).
+Vtp vgp ginp dc 0 ac 0
+Itp 0 ginp dc 0 ac 0
+Vtm vgm ginm dc 0 ac 0
+Itm 0 ginm dc 0 ac 0
+Vtc cmc gcmc dc 0 ac 0
+Itc 0 gcmc dc 0 ac 0
+
+* bench-only DC paths, all acting below 1 Hz
+* Each path is 1 Gohm in series with 1 TH, so it is over 1 Tohm from 1 Hz up while the operating point
+* still converges (a plain 1 Tohm is lost against gmin). Each feedback capacitor gets such a path
+* in series with the charge it holds in operation (output at VCM, summing node at VCMI), and CMC is
+* servoed to put the output common mode at VCM.
+Bshp shp 0 V=v(outp)-v(vcm)+v(vcmi)
+Rdcp shp shp1 1G
+Ldcp shp1 vgm 1T
+Bshm shm 0 V=v(outm)-v(vcm)+v(vcmi)
+Rdcm shm shm1 1G
+Ldcm shm1 vgp 1T
+Bservo srv 0 V=v(vbn)+0.3*tanh(100*((v(outp)+v(outm))/2-v(vcm))/0.3)
+Rservo srv srv1 1G
+Lservo srv1 cmc 1T
+
+.control
+let ok = 1
+* vector and device suffixes, since a variable name would swallow a dot
+set tvname = .tv
+set pvds = ".nsg13_lv_pmos[vds]"
+set pvdss = ".nsg13_lv_pmos[vdss]"
+set nvds = ".nsg13_lv_nmos[vds]"
+set nvdss = ".nsg13_lv_nmos[vdss]"
+set phases = ( phi1 phi2 reset_phi1 reset_phi2 )
+set sel1 = ( 1 0 1 0 )
+set sel2 = ( 0 1 0 1 )
+set seld = ( 0 1 0 1 )
+set selr = ( 0 0 1 1 )
+set k = 1
+foreach phase $phases
+  alter vsel1 dc = $sel1[$k]
+  alter vsel2 dc = $sel2[$k]
+  alter vseld dc = $seld[$k]
+  alter vselr dc = $selr[$k]
+
+  * operating point
+  * Every OTA device saturated, output common mode at VCM, and CMC - VBN inside 20 mV, since that
+  * is the output common-mode error which the clocked CMFB leaves.
+  op
+  let ocm = (v(outp)+v(outm))/2 - v(vcm)
+  let cmerr = v(cmc) - v(vbn)
+  let worst = 1
+  foreach dev xmtail xminp xminm xmsrcp xmsrcm xmpcp xmpcm
+    let m = abs(@n.xota.$dev$pvds) - abs(@n.xota.$dev$pvdss)
+    if m < worst
+      let worst = m
+    end
+  end
+  foreach dev xmncp xmncm xmsfp xmsfm xmscp xmscm
+    let m = @n.xota.$dev$nvds - @n.xota.$dev$nvdss
+    if m < worst
+      let worst = m
+    end
+  end
+  echo op_$phase: output_cm_error_v = $&ocm cmc_minus_vbn_v = $&cmerr vcmi_v = $&v(vcmi) worst_vds_margin_v = $&worst
+  if abs(ocm) > 0.02 or abs(cmerr) > 0.02 or worst < 0
+    echo op_$phase: out of range
+    let ok = 0
+  end
+
+  * differential loop, voltage then current injection
+  alter vtp acmag = 0.5
+  alter vtm acmag = 0.5
+  alter vtm acphase = 180
+  alter itp acmag = 0
+  alter itm acmag = 0
+  ac dec 20 1 3g
+  let tv = -(v(vgp)-v(vgm))/(v(ginp)-v(ginm))
+  let adb = db((v(outp)-v(outm))/(v(ginp)-v(ginm)))
+  meas ac gain find adb at=100
+  set g_$phase = $&gain
+  set vplot = $curplot
+  alter vtp acmag = 0
+  alter vtm acmag = 0
+  alter itp acmag = 0.5
+  alter itm acmag = 0.5
+  alter itm acphase = 180
+  ac dec 20 1 3g
+  let iy = i(vtm)-i(vtp)
+  let ti = iy/(1-iy)
+  let t = ($vplot$tvname*ti - 1)/($vplot$tvname + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+  alter itp acmag = 0
+  alter itm acmag = 0
+  * a loop gain that never reaches 1 has no crossing and is reported as 180 degrees
+  if vecmax(tdb) < 0
+    set pm_$phase = 180
+  else
+    meas ac fu when tdb=0 fall=1 from=1e3
+    meas ac phu find tph at=fu
+    meas ac ph1k find tph at=1e3
+    let pmv = 180 + phu - 360*floor((ph1k+180)/360)
+    set pm_$phase = $&pmv
+    echo ugf_$phase = $&fu
+  end
+
+  * common-mode loop at CMC
+  alter vtc acmag = 1
+  alter itc acmag = 0
+  ac dec 20 1 3g
+  let tv = -v(cmc)/v(gcmc)
+  set vplot = $curplot
+  alter vtc acmag = 0
+  alter itc acmag = 1
+  ac dec 20 1 3g
+  let iy = -i(vtc)
+  let ti = iy/(1-iy)
+  let tc = ($vplot$tvname*ti - 1)/($vplot$tvname + ti + 2)
+  let tcdb = db(tc)
+  let tcph = cph(tc)*180/pi
+  alter itc acmag = 0
+  if vecmax(tcdb) < 0
+    set cm_$phase = 180
+  else
+    meas ac fuc when tcdb=0 fall=1 from=1e3
+    meas ac phc find tcph at=fuc
+    meas ac phc1k find tcph at=1e3
+    let cmv = 180 + phc - 360*floor((phc1k+180)/360)
+    set cm_$phase = $&cmv
+    echo cm_ugf_$phase = $&fuc
+  end
+
+  let kk = $k + 1
+  set k = $&kk
+end
+
+* worst phase
+* The reset phases short the outputs, so their gain is no OTA figure.
+let gmin_db = min($g_phi1, $g_phi2)
+let pmmin = min(min($pm_phi1, $pm_phi2), min($pm_reset_phi1, $pm_reset_phi2))
+let cmpmmin = min(min($cm_phi1, $cm_phi2), min($cm_reset_phi1, $cm_reset_phi2))
+
+* figures only from a valid operating point
+if ok
+  echo dc_gain_db = $&gmin_db
+  echo phase_margin_deg = $&pmmin
+  echo cm_phase_margin_deg = $&cmpmmin
+  echo gain_phi1_db = $g_phi1
+  echo gain_phi2_db = $g_phi2
+  echo pm_phi1_deg = $pm_phi1
+  echo pm_phi2_deg = $pm_phi2
+  echo pm_reset_phi1_deg = $pm_reset_phi1
+  echo pm_reset_phi2_deg = $pm_reset_phi2
+  echo cm_pm_phi1_deg = $cm_phi1
+  echo cm_pm_phi2_deg = $cm_phi2
+  echo cm_pm_reset_phi1_deg = $cm_reset_phi1
+  echo cm_pm_reset_phi2_deg = $cm_reset_phi2
+else
+  echo operating point check failed, no figures
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+* yarrin_bias: constant-gm bias with start-up, power-down and VCMI
+.subckt yarrin_bias VDD VSS BEN BENB VBP VBPC VBNC VBN VCMI
+
+* constant-gm core, 5 uA a branch at tt (3.8 uA at ss_hot, 6.5 uA at ff_hot)
+* XM1 is the VBP unit of every mirror: 6/1 um at gm/ID 11, vdsat 0.16 V. K = 4.
+* The diode of XM1 closes through XMDIODE, which carries no DC current. In power-down it opens,
+* so the pull-up on VBP never reaches an NMOS except through an off PMOS.
+XM1 d1 VBP VDD VDD sg13_lv_pmos w=6u l=1u
+XMDIODE VBP BENB d1 VDD sg13_lv_pmos w=2u l=0.5u
+XM2 vn0 VBP rs rs sg13_lv_pmos w=24u l=1u ng=4
+XRS VDD rs VSS rsil w=0.5u l=1500u
+XM3 d1 vn0 VSS VSS sg13_lv_nmos w=1u l=1u
+XM4 vn0 vn0 VSS VSS sg13_lv_nmos w=1u l=1u
+
+* start-up
+* XMSINK pulls the sense node low while the core carries no current, and XMSTART then feeds vn0.
+* Once XMSENSE mirrors 5 uA, the sense node rises and XMSTART turns off (1 uA stays in the sink).
+XMSUPPLY sst BENB VDD VDD sg13_lv_pmos w=2u l=0.5u
+XMSTART vn0 sense sst VDD sg13_lv_pmos w=1u l=0.5u
+XMSENSE sense VBP VDD VDD sg13_lv_pmos w=6u l=1u
+XMSINK sense BEN VSS VSS sg13_lv_nmos w=0.15u l=20u
+
+* NMOS cascode gate, self-cascode replica
+* XMNCB sets the sink drain at 0.19 V (ss_cold) to 0.38 V (ff_hot)
+XMPNC VBNC VBP VDD VDD sg13_lv_pmos w=6u l=1u
+XMNCA VBNC VBNC nx VSS sg13_lv_nmos w=2.5u l=1u
+XMNCB nx VBNC VSS VSS sg13_lv_nmos w=0.5u l=2u
+
+* sink gate, replica of the OTA sink under its cascode
+* 2/2 um instead of 1.85/2 um puts CMC within 11 mV of VBN at tt, ss_cold, ss_hot and ff_hot
+XMPN VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u
+XMNRC VBN VBNC nr VSS sg13_lv_nmos w=2.5u l=1u
+XMNR nr VBN VSS VSS sg13_lv_nmos w=2u l=2u
+
+* PMOS cascode gate, self-cascode replica
+* XMSWP cuts this branch in power-down, and VBPC then drifts low, which is harmless behind the off sources.
+XMSWP ptop BENB VDD VDD sg13_lv_pmos w=8u l=0.5u
+XMPCB px VBPC ptop VDD sg13_lv_pmos w=0.5u l=1u
+XMPCA VBPC VBPC px VDD sg13_lv_pmos w=6u l=0.5u
+XMNPC VBPC VBN VSS VSS sg13_lv_nmos w=2u l=2u
+
+* VCMI, 10 uA into 30 kohm of rsil
+* The rsil drop tracks 1/(mobility x R), so VCMI is lowest (0.22 V) at ss_cold, where the input
+* pair's VSG is highest. The 3 pF cap_cmim holds it against the top-plate switches.
+XMPCMI VCMI VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+XRCMI VCMI VSS VSS rsil w=0.5u l=2143u
+XCCMI VCMI VSS cap_cmim w=45u l=45u
+
+* power-down
+XMOFFP VBP BEN VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMOFF0 vn0 BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMOFFN VBN BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMOFFC VBNC BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* bias line wiring
+XWVBP VBP VSS cparasitic c=20f
+XWVBN VBN VSS cparasitic c=20f
+XWVCMI VCMI VSS cparasitic c=20f
+.ends

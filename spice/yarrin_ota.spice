@@ -1,0 +1,36 @@
+* yarrin_ota: fully differential folded cascode, PMOS input
+.subckt yarrin_ota VDD VSS INP INM OUTP OUTM CMC VBP VBPC VBNC VBN
+
+* tail, 16 units of the 5 uA bias (80 uA at tt)
+* gm/ID 10 at L = 1 um, vdsat 0.18 V; 0.26 V of margin left at ss_cold with VCMI at 0.22 V
+XMTAIL tail VBP VDD VDD sg13_lv_pmos w=96u l=1u ng=16
+
+* input pair
+* gm/ID 17 at 40 uA, 0.8 mS at tt and 0.52 mS at ss_hot (the plan asks 0.4 mS there)
+* L = 0.5 um for gm/gds near 120; the bulk sits on the tail node to keep VSG low at 1.08 V
+XMINP foldm INP tail tail sg13_lv_pmos w=96u l=0.5u ng=12
+XMINM foldp INM tail tail sg13_lv_pmos w=96u l=0.5u ng=12
+
+* top sources, 8 units each
+XMSRCP srcp VBP VDD VDD sg13_lv_pmos w=48u l=1u ng=8
+XMSRCM srcm VBP VDD VDD sg13_lv_pmos w=48u l=1u ng=8
+
+* PMOS cascodes, gm/ID 14 at 40 uA
+XMPCP OUTP VBPC srcp VDD sg13_lv_pmos w=48u l=0.5u ng=8
+XMPCM OUTM VBPC srcm VDD sg13_lv_pmos w=48u l=0.5u ng=8
+
+* NMOS cascodes, gm/ID 14 at 40 uA
+XMNCP OUTP VBNC foldp VSS sg13_lv_nmos w=20u l=1u ng=8
+XMNCM OUTM VBNC foldm VSS sg13_lv_nmos w=20u l=1u ng=8
+
+* sinks, 80 uA a side, half fixed on VBN and half on the common-mode control
+XMSFP foldp VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+XMSFM foldm VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+XMSCP foldp CMC VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+XMSCM foldm CMC VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+
+* output loads, 0.4 pF
+* They hold the second OTA's phi1 loop (beta 0.9, little load) to a 62 deg margin at ss_cold.
+XCLP OUTP VSS cap_cmim w=16.3u l=16.3u
+XCLM OUTM VSS cap_cmim w=16.3u l=16.3u
+.ends
