@@ -64,6 +64,9 @@ Cvalid valid 0 50f
 .option rshunt=1e12 reltol=1e-3
 .tran 1n {tstop}
 .control
+* ngspice drops trtol to 1 for the whole circuit when it holds XSPICE devices, which nearly doubles
+* the run. The bridges and the sequencer need no tighter steps than the transistors.
+set xtrtol=7
 save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
 run
 let idd = -i(vdd)

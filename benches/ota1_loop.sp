@@ -151,7 +151,8 @@ Itc 0 gcmc dc 0 ac 0
 * Each path is 1 Gohm in series with 1 TH, so it is over 1 Tohm from 1 Hz up while the operating point
 * still converges (a plain 1 Tohm is lost against gmin). Each feedback capacitor gets such a path
 * in series with the charge it holds in operation (output at VCM, summing node at VCMI), and CMC is
-* servoed to put the output common mode at VCM.
+* servoed to put the output common mode at VCM. The servo's resistor is only 1 Mohm, because at
+* ff_hot the gate leakage of the CMC sinks dropped 0.3 V across 1 Gohm and lost the operating point.
 Bshp shp 0 V=v(outp)-v(vcm)+v(vcmi)
 Rdcp shp shp1 1G
 Ldcp shp1 vgm 1T
@@ -159,7 +160,7 @@ Bshm shm 0 V=v(outm)-v(vcm)+v(vcmi)
 Rdcm shm shm1 1G
 Ldcm shm1 vgp 1T
 Bservo srv 0 V=v(vbn)+0.3*tanh(100*((v(outp)+v(outm))/2-v(vcm))/0.3)
-Rservo srv srv1 1G
+Rservo srv srv1 1Meg
 Lservo srv1 cmc 1T
 
 .control

@@ -138,19 +138,25 @@ Ldsp dsp1 sump 1T
 Rdsm vcm dsm1 1G
 Ldsm dsm1 summ 1T
 
-* bench-only DC paths, all acting below 1 Hz
-* Each path is 1 Gohm in series with 1 TH, so it is over 1 Tohm from 1 Hz up while the operating point
-* still converges (a plain 1 Tohm is lost against gmin). Each feedback capacitor gets such a path
-* in series with the charge it holds in operation (output at VCM, summing node at VCMI), and CMC is
-* servoed to put the output common mode at VCM.
+* Cs1 at DC: in operation it returns each summing node to VCMI every phi1, 1/(1.5 pF x 5.12 MHz)
+Rscp vgp vcmi 130k
+Rscm vgm vcmi 130k
+
+* DC paths across the feedback capacitors
+* In the running modulator an error at int1's input reaches v1 with a gain of 2 g1 at low
+* frequency, so a current into a summing node gives 2/(Cf1 x 5.12 MHz) = 59 kohm at v1, and each
+* Cf1 gets that resistor. A 1 Tohm path here left the loop open below a few hundred hertz against
+* the 130 kohm, and mismatch then drove the outputs to the rails. Each resistor runs from a copy of
+* the output shifted by the charge Cf1 holds in operation (output at VCM, summing node at VCMI).
+* CMC is servoed to put the output common mode at VCM through 1 TH, which is open from 1 Hz up. Its
+* resistor is only 1 Mohm, because at ff_hot the gate leakage of the CMC sinks dropped 0.3 V across
+* 1 Gohm and lost the operating point.
 Bshp shp 0 V=v(outp)-v(vcm)+v(vcmi)
-Rdcp shp shp1 1G
-Ldcp shp1 vgm 1T
+Rdcp shp vgm 59k
 Bshm shm 0 V=v(outm)-v(vcm)+v(vcmi)
-Rdcm shm shm1 1G
-Ldcm shm1 vgp 1T
+Rdcm shm vgp 59k
 Bservo srv 0 V=v(vbn)+0.3*tanh(100*((v(outp)+v(outm))/2-v(vcm))/0.3)
-Rservo srv srv1 1G
+Rservo srv srv1 1Meg
 Lservo srv1 cmc 1T
 
 .control

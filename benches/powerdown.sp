@@ -17,8 +17,8 @@ Yarrin power-down: sequencer on the kit's cells, clock stopped low in one copy a
 .param ncycles={floor(toff/period + 0.5) + 4}
 
 * Supplies: one a copy, so each current is seen alone
-* Both ramp up from zero with EN low, as they would at power-on. Started at the full supply, the
-* operating point of the two copies with their cell flops failed every gmin and source step.
+* Both ramp up from zero with EN low, as at power-on. Started at the full supply, the operating
+* point of the two copies failed every gmin and source step.
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
 Vddb vddb 0 pwl(0 0 {tramp} {vdd})
 

@@ -21,23 +21,24 @@ XMSENSE sense VBP VDD VDD sg13_lv_pmos w=6u l=1u
 XMSINK sense BEN VSS VSS sg13_lv_nmos w=0.15u l=20u
 
 * NMOS cascode gate, self-cascode replica
-* XMNCB sets the sink drain at 0.19 V (ss_cold) to 0.38 V (ff_hot)
+* XMNCA is one OTA cascode unit, and XMNCB puts the sink drain at 0.20 V (ss_cold) to 0.32 V (ff_hot).
 XMPNC VBNC VBP VDD VDD sg13_lv_pmos w=6u l=1u
-XMNCA VBNC VBNC nx VSS sg13_lv_nmos w=2.5u l=1u
+XMNCA VBNC VBNC nx VSS sg13_lv_nmos w=4u l=2u
 XMNCB nx VBNC VSS VSS sg13_lv_nmos w=0.5u l=2u
 
-* sink gate, replica of the OTA sink under its cascode
-* 2/2 um instead of 1.85/2 um puts CMC within 11 mV of VBN at tt, ss_cold, ss_hot and ff_hot
+* sink gate, replica of one OTA sink unit (5.2/6 um) under one cascode unit
+* 5.4 um instead of 5.2 um puts CMC within 3 mV of VBN at every corner. The OTA sinks use fingers
+* of nearly this width, since with 4 um fingers against a 2 um replica CMC sat 29 mV below VBN.
 XMPN VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u
-XMNRC VBN VBNC nr VSS sg13_lv_nmos w=2.5u l=1u
-XMNR nr VBN VSS VSS sg13_lv_nmos w=2u l=2u
+XMNRC VBN VBNC nr VSS sg13_lv_nmos w=4u l=2u
+XMNR nr VBN VSS VSS sg13_lv_nmos w=5.4u l=6u
 
 * PMOS cascode gate, self-cascode replica
 * XMSWP cuts this branch in power-down, and VBPC then drifts low, which is harmless behind the off sources.
 XMSWP ptop BENB VDD VDD sg13_lv_pmos w=8u l=0.5u
-XMPCB px VBPC ptop VDD sg13_lv_pmos w=0.5u l=1u
+XMPCB px VBPC ptop VDD sg13_lv_pmos w=1u l=1u
 XMPCA VBPC VBPC px VDD sg13_lv_pmos w=6u l=0.5u
-XMNPC VBPC VBN VSS VSS sg13_lv_nmos w=2u l=2u
+XMNPC VBPC VBN VSS VSS sg13_lv_nmos w=5.2u l=6u
 
 * VCMI, 10 uA into 30 kohm of rsil
 * The rsil drop tracks 1/(mobility x R), so VCMI is lowest (0.22 V) at ss_cold, where the input

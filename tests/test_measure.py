@@ -71,3 +71,34 @@ def test_wrdata_missing_and_garbled(tmp_path):
         read_wrdata(short, ["a", "b", "c"])
     good = read_wrdata(short, ["a", "b"])
     assert good["b"][1][0] == 2
+
+
+def _settle_record(path, tau, kick):
+    """phi2 from 100 to 190 ns after a reset release at 50 ns; v1 settles by tau and kicks mid-way down the falling edge."""
+    t = np.linspace(0, 300e-9, 30001)
+    p2 = np.interp(t, [0, 100e-9, 100.5e-9, 189.5e-9, 190e-9, 300e-9], [0, 0, 1.2, 1.2, 0, 0])
+    rst = np.interp(t, [0, 50e-9, 50.5e-9, 300e-9], [1.2, 1.2, 0, 0])
+    v1 = np.where(t > 100e-9, -0.27 * (1 - np.exp(-(t - 100e-9) / tau)), 0.0)
+    v1 = v1 + np.where(t > 189.75e-9, kick, 0.0)
+    np.savetxt(path / "settle.txt", np.column_stack([t, p2, t, v1, t, rst]))
+
+
+def test_settle_figure_ignores_the_closing_edge(tmp_path):
+    from yarrin.measure import settle
+    tau = 6e-9
+    _settle_record(tmp_path, tau, kick=0.4e-3)
+    figures = settle(tmp_path, 1.2)
+    assert figures["settle_ns"] == pytest.approx(tau * np.log(1e3) * 1e9, rel=0.03)
+    # the step counts from phi2 at VDD/2, a quarter of a nanosecond into the edge
+    assert figures["step_mv"] == pytest.approx(-270 * np.exp(-0.25e-9 / tau), rel=0.01)
+    _settle_record(tmp_path, 2 * tau, kick=0.0)
+    assert settle(tmp_path, 1.2)["settle_ns"] > 1.8 * figures["settle_ns"]
+
+
+def test_settle_figure_needs_one_release(tmp_path):
+    from yarrin.measure import settle
+    t = np.linspace(0, 100e-9, 101)
+    flat = np.zeros_like(t)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([t, flat, t, flat, t, flat]))
+    with pytest.raises(RecordError, match="reset fell 0 times"):
+        settle(tmp_path, 1.2)

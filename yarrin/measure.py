@@ -141,7 +141,9 @@ def settle(folder, vdd):
         raise RecordError(f"the reset fell {len(release)} times")
     rise = crossings(t, p2, vdd / 2, +1)
     rise = rise[rise > release[0]]
-    fall = crossings(t, p2, vdd / 2, -1)
+    # The window ends where phi2 starts to fall, since the switches that open on that edge
+    # already move v1 by more than the 0.1% band at VDD/2.
+    fall = crossings(t, p2, 0.95 * vdd, -1)
     if len(rise) < 1:
         raise RecordError("phi2 never rose")
     start = rise[0]

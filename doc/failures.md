@@ -45,3 +45,8 @@ about 1 pA and lets the operating point solve.
 Icarus sequencer had a band between its low and high thresholds, in which it passes X. Verilog
 takes both 0 to X and X to 1 as rising edges, so VALID came after 42 cycles instead of 84 (run at
 tt, wake_us 8.1). The bridge now has a single threshold at VDD/2.
+
+**The modulator bench ran for 19 minutes at ss_cold.** ngspice lowers the truncation tolerance
+trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and the sequencer's
+bridges are such devices. On a 4 µs stretch of the bench that took the run from 44 s to 79 s.
+The bench now sets `xtrtol=7`, which keeps the default for the transistors.
