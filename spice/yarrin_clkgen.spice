@@ -1,7 +1,7 @@
 * yarrin_clkgen: non-overlapping two-phase clock with delayed phases and latch clock
 .subckt yarrin_clkgen VDD VSS CLKI BEN P1 P1B P1D P1DB P2 P2B P2D P2DB LAT
 * Every PMOS is L = 0.18 um: at ff_hot it leaks 2.6 nA/um against 8.2 nA/um at 0.13 um for 64% of the drive,
-* which keeps the nine 0.3 pF drivers inside the power-down budget. NMOS stay at 0.13 um (3.7 nA/um, the minimum).
+* which holds the generator to 0.16 uA in power-down at ff_hot. NMOS stay at 0.13 um (3.7 nA/um, the minimum).
 
 * clock complement
 XMN_CLKB clkb CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -23,10 +23,10 @@ XMN_A1B a1 P2D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_A1A a1s P2D VDD VDD sg13_lv_pmos w=1.2u l=0.18u
 XMP_A1B a1 g1 a1s VDD sg13_lv_pmos w=1.2u l=0.18u
 
-* phase 2 set, held off until P1D has fallen
+* phase 2 set, held off until the late copy of P1D has fallen
 XMN_A2A a2 g2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN_A2B a2 P1D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP_A2A a2s P1D VDD VDD sg13_lv_pmos w=1.2u l=0.18u
+XMN_A2B a2 k1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_A2A a2s k1 VDD VDD sg13_lv_pmos w=1.2u l=0.18u
 XMP_A2B a2 g2 a2s VDD sg13_lv_pmos w=1.2u l=0.18u
 
 * phase 1 pre-drivers
@@ -47,14 +47,16 @@ XMP_P1B P1B v1 VDD VDD sg13_lv_pmos w=4u l=0.18u
 
 * phase 1 delay
 * The rsil sets most of the 0.5 to 1 ns delay into MOS gate capacitance, which unlike cap_cmim does not follow
-* the passives corner, and the c1, e1 stages cancel b1, t1 of the undelayed path.
+* the passives corner, and the c1, e1 stages cancel b1, t1 of the undelayed path. The capacitors here and on d2
+* and h1 are PMOS only, because these nodes sit at VDD in power-down, where a 1.9/1.9 um NMOS gate drew 18 nA
+* at ff_hot. A PMOS capacitor is larger while its node is low, which lengthens the falling lag, so e1 and
+* e2 switch low (0.75/0.8 um) to even out the two edges. Every lag then lies within 0.56 to 0.96 ns.
 XMN_C1 c1 a1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMP_C1 c1 a1 VDD VDD sg13_lv_pmos w=4u l=0.18u
-XR_D1 c1 d1 VSS rsil w=0.5u l=400u
-XMN_K1 VSS d1 VSS VSS sg13_lv_nmos w=1.9u l=1.9u
-XMP_K1 VDD d1 VDD VDD sg13_lv_pmos w=1.9u l=1.9u
-XMN_E1 e1 d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP_E1 e1 d1 VDD VDD sg13_lv_pmos w=1u l=0.18u
+XR_D1 c1 d1 VSS rsil w=0.5u l=360u
+XMP_K1 VDD d1 VDD VDD sg13_lv_pmos w=2.7u l=2.7u
+XMN_E1 e1 d1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XMP_E1 e1 d1 VDD VDD sg13_lv_pmos w=0.8u l=0.18u
 XMN_UD1 ud1 e1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMP_UD1 ud1 e1 VDD VDD sg13_lv_pmos w=1.6u l=0.18u
 XMN_VD1 vd1 ud1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
@@ -63,6 +65,16 @@ XMN_P1D P1D ud1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_P1D P1D ud1 VDD VDD sg13_lv_pmos w=4u l=0.18u
 XMN_P1DB P1DB vd1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_P1DB P1DB vd1 VDD VDD sg13_lv_pmos w=4u l=0.18u
+
+* late copy of P1D for the phase 2 set
+* The comparator fires at the fall of P1 and must decide before P2 takes its inputs to VCM, so
+* this RC stretches only the P1-to-P2 gap, to 2.3 ns at ff_hot and 4.0 ns at ss_hot.
+XMN_F1 f1 e1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_F1 f1 e1 VDD VDD sg13_lv_pmos w=1u l=0.18u
+XR_H1 f1 h1 VSS rsil w=0.5u l=300u
+XMP_CH1 VDD h1 VDD VDD sg13_lv_pmos w=4.2u l=4.2u
+XMN_KL1 k1 h1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_KL1 k1 h1 VDD VDD sg13_lv_pmos w=1u l=0.18u
 
 * phase 2 pre-drivers
 XMN_B2 b2 a2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -81,13 +93,14 @@ XMN_P2B P2B v2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_P2B P2B v2 VDD VDD sg13_lv_pmos w=4u l=0.18u
 
 * phase 2 delay
+* XR_D2 is longer than XR_D1 because P2D carries only the DAC gates and so runs ahead of the heavily
+* loaded P2.
 XMN_C2 c2 a2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMP_C2 c2 a2 VDD VDD sg13_lv_pmos w=4u l=0.18u
-XR_D2 c2 d2 VSS rsil w=0.5u l=400u
-XMN_K2 VSS d2 VSS VSS sg13_lv_nmos w=1.9u l=1.9u
-XMP_K2 VDD d2 VDD VDD sg13_lv_pmos w=1.9u l=1.9u
-XMN_E2 e2 d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP_E2 e2 d2 VDD VDD sg13_lv_pmos w=1u l=0.18u
+XR_D2 c2 d2 VSS rsil w=0.5u l=450u
+XMP_K2 VDD d2 VDD VDD sg13_lv_pmos w=2.7u l=2.7u
+XMN_E2 e2 d2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XMP_E2 e2 d2 VDD VDD sg13_lv_pmos w=0.8u l=0.18u
 XMN_UD2 ud2 e2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMP_UD2 ud2 e2 VDD VDD sg13_lv_pmos w=1.6u l=0.18u
 XMN_VD2 vd2 ud2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
@@ -97,11 +110,15 @@ XMP_P2D P2D ud2 VDD VDD sg13_lv_pmos w=4u l=0.18u
 XMN_P2DB P2DB vd2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_P2DB P2DB vd2 VDD VDD sg13_lv_pmos w=4u l=0.18u
 
-* latch clock, the complement of P1 while enabled
-XMN_L1A lat1 P1B lat1s VSS sg13_lv_nmos w=0.6u l=0.13u
-XMN_L1B lat1s BEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* latch clock, high from the fall of P1 to the start of the next phase 1
+* b1 falls one stage after a1 rises, which drops LAT before P1 rises. P1B alone dropped it 0.26 ns
+* after P1 rose at tt and 0.48 ns at ss_cold.
+XMN_L1A lat1 P1B lat1s VSS sg13_lv_nmos w=0.9u l=0.13u
+XMN_L1B lat1s BEN lat1t VSS sg13_lv_nmos w=0.9u l=0.13u
+XMN_L1C lat1t b1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XMP_L1A lat1 P1B VDD VDD sg13_lv_pmos w=0.6u l=0.18u
 XMP_L1B lat1 BEN VDD VDD sg13_lv_pmos w=0.6u l=0.18u
+XMP_L1C lat1 b1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u
 XMN_LAT LAT lat1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMP_LAT LAT lat1 VDD VDD sg13_lv_pmos w=2u l=0.18u
 

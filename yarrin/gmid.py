@@ -25,6 +25,16 @@ class TableError(ValueError):
     """A gm/ID table or simulation that cannot be trusted."""
 
 
+def _numeric(rows, path):
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: non-finite values")
+    return data
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -140,13 +150,7 @@ def parse_sweep(path, device, points):
         raise TableError(f"{path}: unexpected vectors {header}")
     if len(rows) != points or any(len(row) != len(expected) for row in rows):
         raise TableError(f"{path}: expected {points} rows of {len(expected)} values")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise TableError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{path}: non-finite values")
-    return data
+    return _numeric(rows, path)
 
 
 def sweep_to_rows(data, corner):
@@ -202,12 +206,7 @@ def read_table(path):
     body = [line for line in lines[1:] if line]
     if len(body) < 2 or any(len(line) != len(COLUMNS) for line in body):
         raise TableError(f"{path}: rows must hold {len(COLUMNS)} values")
-    try:
-        data = np.array(body, dtype=float)
-    except ValueError as error:
-        raise TableError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{path}: non-finite values")
+    data = _numeric(body, path)
     if np.any(data[:, 3] <= 0) or np.any(data[:, 4] <= 0):
         raise TableError(f"{path}: current density and gm/ID must be positive")
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}

@@ -15,6 +15,67 @@ scale of each integrator float by up to 5% and picks the scale with the smallest
 **Gain lists given as strings were converted silently.** A list such as `["0.5", "1"]` passed as
 numbers. The loop now requires a numeric dtype and fails with a clear error otherwise.
 
+## First OTA and integrator
+
+**The first integrator slewed for 55 ns.** The folded cascode's output branches carried only
+15 µA against 40 µA in each input device, so a rising output could only be charged by 15 µA and
+v1 ramped at about 5 V/µs a side (integ1_settle at tt, 96 ns). The top sources now carry 40 µA over
+80 µA sinks, so the output slews at 40 µA either way.
+
+**More branch current cost 3 dB of gain.** The kit's NMOS has gm/gds near 22 at the 0.2 to 0.35 V
+that the cascodes and sinks see, so tripling the branch current took the DC gain to 53.8 dB at
+tt. Cascodes at L = 2 µm and sinks at L = 6 µm brought it back to 57.5 dB.
+
+**Longer cascodes cost phase margin.** Cascodes at L = 3 µm gained another 1 dB but their
+fold-node capacitance left 52.6° in phi1 at ss_cold. They stay at L = 2 µm.
+
+**Finger width moved the common mode.** Sink fingers of 4 µm against a 2 µm replica in the bias
+put CMC 29 mV below VBN, outside the operating-point check. The replica now uses the same finger
+width, trimmed to 5.4 µm.
+
+**The integrator settling figure included the closing edge.** The final value was taken where
+phi2 crossed VDD/2 on its way down, by which time the opening switches had moved v1 by 0.4 mV,
+more than the 0.27 mV band. The figure read the whole of phi2 (96 ns) whatever the OTA did. The
+window now ends where phi2 starts to fall (95% of VDD), and the same run reads 44.5 ns at tt.
+
+## Loop and rejection benches
+
+**The loop benches loaded the OTAs with the wrong comparator.** A grounded 0.45 pF stood for the
+floating 9 and 11 unit summing array. The benches now hold the real front end.
+
+**Opening the loop at the gates removed gate loads.** Breaking the loop at the OTA inputs and at
+CMC took the input and sink gate capacitance off the summing and control nodes, so the
+common-mode crossover read 18 to 20 MHz instead of about 11 MHz. Both loops now use Middlebrook's
+voltage and current injection.
+
+**Floating summing nodes lost the ss_cold operating point.** The comparator's summing nodes had no
+DC path, and the fallback left the tail out of saturation, which the operating-point check
+caught. Bench-only paths below 1 Hz now hold them, and at ff_hot the CMC servo resistor is 1 MΩ
+because gate leakage of the larger sinks dropped 0.3 V across 1 GΩ.
+
+**Mismatch PSRR read 10.6 dB.** With the switches frozen in phi2, the summing nodes had only a
+1 TΩ path, so mismatched gate tunnelling currents of the switches integrated on Cf1. In
+operation Cs1 returns each summing node to VCMI every phi1, and the modulator loop holds v1 at low
+frequency. The PSRR bench now has the switched-capacitor equivalent of Cs1 (130 kΩ from each
+summing node to VCMI) and 59 kΩ across each Cf1 for the loop's own feedback, 2/(Cf1 fs). The
+plan asked for 1 TΩ or more across each Cf1; with that and the 130 kΩ the loop was open below a
+few hundred hertz and mismatch drove the outputs to the rails. The worst of ten samples now reads
+65 dB at tt.
+
+## Clock generator
+
+**LAT overlapped the start of phi1.** LAT was made from P1B, which falls one stage after P1
+rises, so LAT stayed high 0.26 ns into phi1 at tt and 0.48 ns at ss_cold. LAT is now also gated by
+the early complement of P1.
+
+**Delay capacitors leaked in power-down.** The NMOS gate capacitors of the delay RCs sit in
+inversion when the phases rest, and drew 18 to 42 nA each at ff_hot. The delays now use PMOS gate
+capacitors only, which rest at zero gate voltage.
+
+**Delayed phases were over 1 ns late at ss_hot.** A version checked at tt, ss_cold and ff_hot
+lagged 1.09 to 1.15 ns at ss_hot, the slowest corner for this RC. Shorter delay resistors and
+balanced thresholds put every lag between 0.56 and 0.96 ns at all four corners.
+
 ## Comparator
 
 **Latch kickback swamped a 1 mV input.** With the summing capacitors' bottom plates switched off at
@@ -35,6 +96,10 @@ StrongARM decision itself (held while LAT is high through phi2), and DONE is the
 its two sides.
 
 ## Benches
+
+**The powerdown bench did not parse.** ngspice has no `round()` for parameters; it now uses
+`floor(x + 0.5)`. The operating point of two macro copies started at full supply then failed every
+gmin and source step, so both supplies now ramp from zero with EN low.
 
 **Operating point failed on the whole loop.** The comparator's summing nodes and the virtual
 grounds have no DC path while their switches are open, and gmin and source stepping both failed.
