@@ -12,10 +12,13 @@ First integrator settling: worst-case step in phi2, loaded by the second integra
 
 .param period=195.3125n
 * release in phi1 of the cycle whose phi2 is timed
-.param trel={16*period + period/2}
+.param tramp=50n
+.param trel={24*period + period/2}
 .param tstop={trel + period}
 
-Vdd vdd 0 {vdd}
+* The supply and every control ramp up from zero, since at ss_cold no operating point with the
+* bias and clocks already running could be found. The bias then starts as it does in the macro.
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vcm vcm_s 0 {vdd/2}
 Rcm vcm_s vcm 100
 Ccm vcm 0 10n
@@ -35,21 +38,21 @@ Rin inn_s inn 1k
 * Clock, bias enable and reset from 50 ohm drivers
 Vclk clk_s 0 pulse(0 {vdd} {period/4} 0.5n 0.5n {period/2 - 0.5n} {period})
 Rclk clk_s clki 50
-Vben ben_s 0 {vdd}
+Vben ben_s 0 pwl(0 0 {tramp} {vdd})
 Rben ben_s ben 50
 Vbenb benb_s 0 0
 Rbenb benb_s benb 50
-Vrst rst_s 0 pwl(0 {vdd} {trel} {vdd} {trel + 0.5n} 0)
+Vrst rst_s 0 pwl(0 0 {tramp} {vdd} {trel} {vdd} {trel + 0.5n} 0)
 Rrst rst_s rst 50
 Vrstb rstb_s 0 pwl(0 0 {trel} 0 {trel + 0.5n} {vdd})
 Rrstb rstb_s rstb 50
 
 * Decision held at +1, as the comparator would give it
-Vq q_s 0 {vdd}
+Vq q_s 0 pwl(0 0 {tramp} {vdd})
 Rq q_s q 50
 Vqb qb_s 0 0
 Rqb qb_s qb 50
-Vdone done_s 0 {vdd}
+Vdone done_s 0 pwl(0 0 {tramp} {vdd})
 Rdone done_s done 50
 
 XBIAS vdd 0 ben benb vbp vbpc vbnc vbn vcmi yarrin_bias

@@ -40,7 +40,9 @@ Rina inn_s inna 1k
 Rinb inn_s innb 1k
 
 * Enable: up, then down with the clock running
-Ven en_s 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd} {toff} {vdd} {toff + 0.5n} 0)
+* EN rises in 1 ns. With a 0.5 ns edge ngspice stopped at ss_cold with a time step too small just
+* after the edge, or crawled for over 20 minutes without it.
+Ven en_s 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd} {toff} {vdd} {toff + 0.5n} 0)
 Rena en_s ena 50
 Renb en_s enb 50
 
@@ -57,6 +59,9 @@ Cva valida 0 50f
 Cdb doutb 0 50f
 Cvb validb 0 50f
 
+* The supply currents are averaged over 0.5 us of rest, and 1e-3 of relative tolerance holds
+* them well below the nanoampere at a third of the run time.
+.option reltol=1e-3
 .tran 1n {tstop}
 .meas tran idd_low avg i(vdda) from={tstop - 0.5u} to={tstop}
 .meas tran idd_high avg i(vddb) from={tstop - 0.5u} to={tstop}

@@ -115,3 +115,14 @@ tt, wake_us 8.1). The bridge now has a single threshold at VDD/2.
 trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and the sequencer's
 bridges are such devices. On a 4 µs stretch of the bench that took the run from 44 s to 79 s.
 The bench now sets `xtrtol=7`, which keeps the default for the transistors.
+
+**The powerdown bench never finished at ss_cold.** Just after the 0.5 ns rising edge of EN,
+ngspice either stopped with a time step too small at the EN node or crawled on for over 20
+minutes (a whole sign-off run timed out there). EN now rises in 1 ns, and with a relative
+tolerance of 1e-3 the ss_cold run takes 872 s and reads 4.6 nA. The falling edge of EN, which
+enters power-down, is still 0.5 ns.
+
+**The integrator settling bench lost its operating point at ss_cold.** With the bias and clocks
+enabled from the first instant, no DC solution was found. The bench now ramps the supply and its
+controls from zero and releases the reset after 24 cycles, once the bias has started, and reads
+61 ns at ss_cold.
