@@ -110,6 +110,12 @@ sequencer synchronises it in two cycles, enables the bias and clocks, holds both
 reset for 26 cycles and raises VALID 56 cycles after the release, 84 cycles (16.4 µs) after EN.
 EN low turns the bias enable and VALID off at once, even with CLK stopped.
 
+The reference switches take the comparator's decision straight from the StrongARM, which holds it
+while LAT is high through phi2, gated by phi2d and by decision-done (the exclusive-or of the
+StrongARM's two sides). DOUT comes from an SR latch behind the same StrongARM, which holds the bit
+through the next phi1. Both carry the same decision, and the latch never feeds the references, so
+the previous bit cannot reach them while the latch flips.
+
 ## Using the project
 
 Two commands do everything on a fresh machine:
