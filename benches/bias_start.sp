@@ -51,7 +51,13 @@ meas tran ibias avg i(vsupb2) from=14u to=16u
 let pd_ua = abs(ipd)*1e6
 let bias_ua = abs(ibias)*1e6
 let ota_ua = f2*1e6
-echo start_us = $&worst
+* A core that never started would settle at once on its leakage, so the figure needs the OTA
+* current of both cases above 50 uA (165 uA at tt).
+if f1 > 50e-6 and f2 > 50e-6
+  echo start_us = $&worst
+else
+  echo bias did not start, no figure
+end
 echo start_ramp_us = $&start1
 echo start_en_us = $&start2
 echo pd_leak_ua = $&pd_ua

@@ -4,6 +4,7 @@ OTA1 loop gain in the first integrator, phi1, phi2 and reset
 .include ../spice/yarrin_cmfb.spice
 .include ../spice/yarrin_int1_sc.spice
 .include ../spice/yarrin_int2_sc.spice
+.include ../spice/yarrin_comp.spice
 
 * supply, references and input
 Vdd vdd 0 {vdd}
@@ -63,80 +64,17 @@ XCMFB vdd 0 outp outm cmc vcm vbn p1 p1b p2 p2b yarrin_cmfb
 XLOAD vdd 0 inp inn outp outm refp refn vcmi vg2 vg2 vcm vcm p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb yarrin_int2_sc
 Rvg2 vg2 vcmi 1k
 
-* comparator front end: summing capacitors, their switches and the latch inputs
-* 9 units on v1 and 11 on v2 a side, 73.5 fF each. In phi1 the bottom plates follow v1 and v2
-* while the top plates float on the latch inputs; phi2 returns both plates to VCM. OTA2's output
-* stands at VCM here.
-XCV1P1 sump b1p cap_cmim w=7u l=7u
-XCV1P2 sump b1p cap_cmim w=7u l=7u
-XCV1P3 sump b1p cap_cmim w=7u l=7u
-XCV1P4 sump b1p cap_cmim w=7u l=7u
-XCV1P5 sump b1p cap_cmim w=7u l=7u
-XCV1P6 sump b1p cap_cmim w=7u l=7u
-XCV1P7 sump b1p cap_cmim w=7u l=7u
-XCV1P8 sump b1p cap_cmim w=7u l=7u
-XCV1P9 sump b1p cap_cmim w=7u l=7u
-XCV2P1 sump b2p cap_cmim w=7u l=7u
-XCV2P2 sump b2p cap_cmim w=7u l=7u
-XCV2P3 sump b2p cap_cmim w=7u l=7u
-XCV2P4 sump b2p cap_cmim w=7u l=7u
-XCV2P5 sump b2p cap_cmim w=7u l=7u
-XCV2P6 sump b2p cap_cmim w=7u l=7u
-XCV2P7 sump b2p cap_cmim w=7u l=7u
-XCV2P8 sump b2p cap_cmim w=7u l=7u
-XCV2P9 sump b2p cap_cmim w=7u l=7u
-XCV2P10 sump b2p cap_cmim w=7u l=7u
-XCV2P11 sump b2p cap_cmim w=7u l=7u
-XCV1M1 summ b1m cap_cmim w=7u l=7u
-XCV1M2 summ b1m cap_cmim w=7u l=7u
-XCV1M3 summ b1m cap_cmim w=7u l=7u
-XCV1M4 summ b1m cap_cmim w=7u l=7u
-XCV1M5 summ b1m cap_cmim w=7u l=7u
-XCV1M6 summ b1m cap_cmim w=7u l=7u
-XCV1M7 summ b1m cap_cmim w=7u l=7u
-XCV1M8 summ b1m cap_cmim w=7u l=7u
-XCV1M9 summ b1m cap_cmim w=7u l=7u
-XCV2M1 summ b2m cap_cmim w=7u l=7u
-XCV2M2 summ b2m cap_cmim w=7u l=7u
-XCV2M3 summ b2m cap_cmim w=7u l=7u
-XCV2M4 summ b2m cap_cmim w=7u l=7u
-XCV2M5 summ b2m cap_cmim w=7u l=7u
-XCV2M6 summ b2m cap_cmim w=7u l=7u
-XCV2M7 summ b2m cap_cmim w=7u l=7u
-XCV2M8 summ b2m cap_cmim w=7u l=7u
-XCV2M9 summ b2m cap_cmim w=7u l=7u
-XCV2M10 summ b2m cap_cmim w=7u l=7u
-XCV2M11 summ b2m cap_cmim w=7u l=7u
-XSB1PN b1p p1 outp 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB1PP b1p p1b outp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSB2PN b2p p1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB2PP b2p p1b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSB1MN b1m p1 outm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB1MP b1m p1b outm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSB2MN b2m p1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB2MP b2m p1b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XRB1PN b1p p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB1PP b1p p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRB2PN b2p p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB2PP b2p p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRSUMPN sump p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRSUMPP sump p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRB1MN b1m p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB1MP b1m p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRB2MN b2m p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB2MP b2m p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRSUMMN summ p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRSUMMP summ p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XLATP vdd sump vdd 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XLATM vdd summ vdd 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XWSP sump 0 cparasitic c=10f
-XWSM summ 0 cparasitic c=10f
+* next stage: the comparator itself, its summing array on this output in phi1
+* OTA2's output stands at VCM. LAT stays low, as in phi1: in phi2 the array is off this output, and a
+* latch held in evaluation would sit at its balanced point in the operating point.
+Vlat lat 0 0
+XCOMP vdd 0 outp outm vcm vcm vcm p2 p2b lat cbit cdecp cdecm cdone yarrin_comp
 * The floating summing nodes get a DC path like the others below; without it the cold
 * operating point fails to converge.
 Rdsp vcm dsp1 1G
-Ldsp dsp1 sump 1T
+Ldsp dsp1 xcomp.sump 1T
 Rdsm vcm dsm1 1G
-Ldsm dsm1 summ 1T
+Ldsm dsm1 xcomp.summ 1T
 
 * loop openings, voltage and current injection at each (Middlebrook)
 * Each source runs from the return side to the OTA pin, so the current towards the return is -i(V).
@@ -233,9 +171,14 @@ foreach phase $phases
   let tph = cph(t)*180/pi
   alter itp acmag = 0
   alter itm acmag = 0
-  * a loop gain that never reaches 1 has no crossing and is reported as 180 degrees
+  * Only the reset phases, whose switches short the outputs, may have a differential loop gain
+  * that never reaches 1; they report 180 degrees. Anywhere else that means a dead amplifier.
   if vecmax(tdb) < 0
     set pm_$phase = 180
+    if $selr[$k] eq 0
+      echo loop_$phase: differential loop gain never reaches 1
+      let ok = 0
+    end
   else
     meas ac fu when tdb=0 fall=1 from=1e3
     meas ac phu find tph at=fu
@@ -260,8 +203,11 @@ foreach phase $phases
   let tcdb = db(tc)
   let tcph = cph(tc)*180/pi
   alter itc acmag = 0
+  * the common-mode loop must cross in every phase
   if vecmax(tcdb) < 0
     set cm_$phase = 180
+    echo cm_loop_$phase: common-mode loop gain never reaches 1
+    let ok = 0
   else
     meas ac fuc when tcdb=0 fall=1 from=1e3
     meas ac phc find tcph at=fuc

@@ -4,6 +4,7 @@ OTA1 supply rejection in the first integrator, 1 Hz to 1 MHz
 .include ../spice/yarrin_cmfb.spice
 .include ../spice/yarrin_int1_sc.spice
 .include ../spice/yarrin_int2_sc.spice
+.include ../spice/yarrin_comp.spice
 
 * supply, references and input
 Vdd vdd 0 dc {vdd} ac 1
@@ -63,80 +64,17 @@ XCMFB vdd 0 outp outm cmc vcm vbn p1 p1b p2 p2b yarrin_cmfb
 XLOAD vdd 0 inp inn outp outm refp refn vcmi vg2 vg2 vcm vcm p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb yarrin_int2_sc
 Rvg2 vg2 vcmi 1k
 
-* comparator front end: summing capacitors, their switches and the latch inputs
-* 9 units on v1 and 11 on v2 a side, 73.5 fF each. In phi1 the bottom plates follow v1 and v2
-* while the top plates float on the latch inputs; phi2 returns both plates to VCM. OTA2's output
-* stands at VCM here.
-XCV1P1 sump b1p cap_cmim w=7u l=7u
-XCV1P2 sump b1p cap_cmim w=7u l=7u
-XCV1P3 sump b1p cap_cmim w=7u l=7u
-XCV1P4 sump b1p cap_cmim w=7u l=7u
-XCV1P5 sump b1p cap_cmim w=7u l=7u
-XCV1P6 sump b1p cap_cmim w=7u l=7u
-XCV1P7 sump b1p cap_cmim w=7u l=7u
-XCV1P8 sump b1p cap_cmim w=7u l=7u
-XCV1P9 sump b1p cap_cmim w=7u l=7u
-XCV2P1 sump b2p cap_cmim w=7u l=7u
-XCV2P2 sump b2p cap_cmim w=7u l=7u
-XCV2P3 sump b2p cap_cmim w=7u l=7u
-XCV2P4 sump b2p cap_cmim w=7u l=7u
-XCV2P5 sump b2p cap_cmim w=7u l=7u
-XCV2P6 sump b2p cap_cmim w=7u l=7u
-XCV2P7 sump b2p cap_cmim w=7u l=7u
-XCV2P8 sump b2p cap_cmim w=7u l=7u
-XCV2P9 sump b2p cap_cmim w=7u l=7u
-XCV2P10 sump b2p cap_cmim w=7u l=7u
-XCV2P11 sump b2p cap_cmim w=7u l=7u
-XCV1M1 summ b1m cap_cmim w=7u l=7u
-XCV1M2 summ b1m cap_cmim w=7u l=7u
-XCV1M3 summ b1m cap_cmim w=7u l=7u
-XCV1M4 summ b1m cap_cmim w=7u l=7u
-XCV1M5 summ b1m cap_cmim w=7u l=7u
-XCV1M6 summ b1m cap_cmim w=7u l=7u
-XCV1M7 summ b1m cap_cmim w=7u l=7u
-XCV1M8 summ b1m cap_cmim w=7u l=7u
-XCV1M9 summ b1m cap_cmim w=7u l=7u
-XCV2M1 summ b2m cap_cmim w=7u l=7u
-XCV2M2 summ b2m cap_cmim w=7u l=7u
-XCV2M3 summ b2m cap_cmim w=7u l=7u
-XCV2M4 summ b2m cap_cmim w=7u l=7u
-XCV2M5 summ b2m cap_cmim w=7u l=7u
-XCV2M6 summ b2m cap_cmim w=7u l=7u
-XCV2M7 summ b2m cap_cmim w=7u l=7u
-XCV2M8 summ b2m cap_cmim w=7u l=7u
-XCV2M9 summ b2m cap_cmim w=7u l=7u
-XCV2M10 summ b2m cap_cmim w=7u l=7u
-XCV2M11 summ b2m cap_cmim w=7u l=7u
-XSB1PN b1p p1 outp 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB1PP b1p p1b outp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSB2PN b2p p1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB2PP b2p p1b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSB1MN b1m p1 outm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB1MP b1m p1b outm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSB2MN b2m p1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XSB2MP b2m p1b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XRB1PN b1p p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB1PP b1p p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRB2PN b2p p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB2PP b2p p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRSUMPN sump p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRSUMPP sump p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRB1MN b1m p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB1MP b1m p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRB2MN b2m p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRB2MP b2m p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XRSUMMN summ p2 vcm 0 sg13_lv_nmos w=2u l=0.13u
-XRSUMMP summ p2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-XLATP vdd sump vdd 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XLATM vdd summ vdd 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XWSP sump 0 cparasitic c=10f
-XWSM summ 0 cparasitic c=10f
+* next stage: the comparator itself, its summing array on this output in phi1
+* OTA2's output stands at VCM. LAT stays low, as in phi1: in phi2 the array is off this output, and a
+* latch held in evaluation would sit at its balanced point in the operating point.
+Vlat lat 0 0
+XCOMP vdd 0 outp outm vcm vcm vcm p2 p2b lat cbit cdecp cdecm cdone yarrin_comp
 * The floating summing nodes get a DC path like the others below; without it the cold
 * operating point fails to converge.
 Rdsp vcm dsp1 1G
-Ldsp dsp1 sump 1T
+Ldsp dsp1 xcomp.sump 1T
 Rdsm vcm dsm1 1G
-Ldsm dsm1 summ 1T
+Ldsm dsm1 xcomp.summ 1T
 
 * Cs1 at DC: in operation it returns each summing node to VCMI every phi1, 1/(1.5 pF x 5.12 MHz)
 Rscp vgp vcmi 130k

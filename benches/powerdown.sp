@@ -59,13 +59,31 @@ Cva valida 0 50f
 Cdb doutb 0 50f
 Cvb validb 0 50f
 
-* The supply currents are averaged over 0.5 us of rest, and 1e-3 of relative tolerance holds
-* them well below the nanoampere at a third of the run time.
+* 1e-3 of relative tolerance cuts the run to a third. At tt and ff_hot it read the same current as
+* 1e-4 to within 0.1 nA (22.615 against 22.615 nA, 1.2074 against 1.2073 uA).
 .option reltol=1e-3
 .tran 1n {tstop}
-.meas tran idd_low avg i(vdda) from={tstop - 0.5u} to={tstop}
-.meas tran idd_high avg i(vddb) from={tstop - 0.5u} to={tstop}
-.meas tran idd_low_ua param='-idd_low*1e6'
-.meas tran idd_high_ua param='-idd_high*1e6'
-.meas tran idd_ua param='max(-idd_low, -idd_high)*1e6'
+
+.control
+run
+
+* Both copies must have woken, bias and clocks running, before EN fell: a macro that never
+* started would rest at its leakage too. The windows follow toff = 2 us and tstop = 4 us.
+meas tran on_a avg i(vdda) from=1.7u to=2u
+meas tran on_b avg i(vddb) from=1.7u to=2u
+meas tran idd_low avg i(vdda) from=3.5u to=4u
+meas tran idd_high avg i(vddb) from=3.5u to=4u
+let on_ua = min(-on_a, -on_b)*1e6
+let low_ua = -idd_low*1e6
+let high_ua = -idd_high*1e6
+let worst_ua = max(low_ua, high_ua)
+echo awake_ua = $&on_ua
+if on_ua > 100
+  echo idd_low_ua = $&low_ua
+  echo idd_high_ua = $&high_ua
+  echo idd_ua = $&worst_ua
+else
+  echo the macro never woke, no figure
+end
+.endc
 .end

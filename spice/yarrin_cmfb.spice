@@ -2,10 +2,13 @@
 .subckt yarrin_cmfb VDD VSS OUTP OUTM CMC VCM VBN P1 P1B P2 P2B
 
 * sensing capacitors, 150 fF
+* small against the 0.4 pF output load and Cf, so the CMFB loads the OTA little
 XCCP CMC OUTP cap_cmim w=10u l=10u
 XCCM CMC OUTM cap_cmim w=10u l=10u
 
 * set A, on the outputs in phi1, refreshed in phi2
+* 73.5 fF against 150 fF moves CMC by a third of its error each phase, and minimum gates
+* keep the charge they inject into CMC small.
 XCAP tap bap cap_cmim w=7u l=7u
 XCAM tam bam cap_cmim w=7u l=7u
 XNAP1 bap P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u

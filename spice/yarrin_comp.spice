@@ -59,6 +59,7 @@ XSB2M_N b2m P2B V2M VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XSB2M_P b2m P2 V2M VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * both plates to VCM in phi2
+* 2/0.13 um gates: phi2 has about 90 ns to return the array to VCM, and smaller gates inject less.
 XRB1P_N b1p P2 VCM VSS sg13_lv_nmos w=2u l=0.13u
 XRB1P_P b1p P2B VCM VDD sg13_lv_pmos w=2u l=0.13u
 XRB1M_N b1m P2 VCM VSS sg13_lv_nmos w=2u l=0.13u
@@ -76,6 +77,8 @@ XRSUMM_P summ P2B VCM VDD sg13_lv_pmos w=2u l=0.13u
 * NMOS input at VCM keeps 0.54 V of gate drive at 1.08 V. The tail is L = 0.18 um because LAT
 * is low in power-down and this stack then sees the whole supply.
 XMTAIL tail LAT VSS VSS sg13_lv_nmos w=6u l=0.18u ng=2
+* Wide inputs for gm at that low drive: a 0.5 mV decision took 3.3 ns at ss_cold in a block run.
+* Cross-coupled pairs stay at 2 um, since their own capacitance slows regeneration.
 XMINP dip sump tail VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMINM dim summ tail VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMNXP outa outb dip VSS sg13_lv_nmos w=2u l=0.13u
@@ -84,6 +87,7 @@ XMPXP outa outb VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMPXM outb outa VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * precharge of outputs and inner nodes
+* 1 um is enough, since precharge has the whole of phi1.
 XMPRA outa LAT VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMPRB outb LAT VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMPRP dip LAT VDD VDD sg13_lv_pmos w=1u l=0.13u

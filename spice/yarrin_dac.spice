@@ -1,4 +1,4 @@
-* yarrin_dac: reference switch controls from the latched bit, DONE and P2D
+* yarrin_dac: reference switch controls from the comparator decision, DONE and P2D
 .subckt yarrin_dac VDD VSS Q QB DONE P2D DP DPB DN DNB
 * PMOS are L = 0.18 um, a third of the ff_hot leakage of 0.13 um for 64% of the drive.
 

@@ -26,6 +26,7 @@ XTGP TOPP P2 VGM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XTGM TOPM P2 VGP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * Reset: both plates of the feedback capacitors shorted across
+* small gates, since reset has 26 cycles to clear Cf1 and their junctions load the summing node
 XRSG VGP RST VGM VSS sg13_lv_nmos w=2u l=0.13u
 XRSO_N OUTP RST OUTM VSS sg13_lv_nmos w=4u l=0.13u
 XRSO_P OUTP RSTB OUTM VDD sg13_lv_pmos w=4u l=0.13u

@@ -21,12 +21,15 @@ XS5M_N B5M P1D INP VSS sg13_lv_nmos w=4u l=0.13u
 XS5M_P B5M P1DB INP VDD sg13_lv_pmos w=4u l=0.13u
 
 * Reference switches of C5
+* C5 is 0.37 pF. Scaled from 150 ohm for a 10/0.13 um gate at 0.24 V and ss_cold, 2 um gives
+* about 0.3 ns, far inside phi2.
 XRPP_P B5P DPB REFP VDD sg13_lv_pmos w=2u l=0.13u
 XRPN_N B5P DN REFN VSS sg13_lv_nmos w=2u l=0.13u
 XRMN_N B5M DP REFN VSS sg13_lv_nmos w=2u l=0.13u
 XRMP_P B5M DNB REFP VDD sg13_lv_pmos w=2u l=0.13u
 
 * Top plates to VCMI in phi1
+* NMOS with 0.78 V of drive at VCMI, sized in proportion to C4 (1.6 pF) and C5 (0.37 pF)
 XT4CP T4P P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u
 XT4CM T4M P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u
 XT5CP T5P P1 VCMI VSS sg13_lv_nmos w=1u l=0.13u
@@ -39,6 +42,7 @@ XT5GP T5P P2 VGM VSS sg13_lv_nmos w=1u l=0.13u
 XT5GM T5M P2 VGP VSS sg13_lv_nmos w=1u l=0.13u
 
 * Reset
+* Reset only has to clear Cf2 within the 26 cycles of reset hold, so these stay small.
 XRSG VGP RST VGM VSS sg13_lv_nmos w=1u l=0.13u
 XRSO_N OUTP RST OUTM VSS sg13_lv_nmos w=2u l=0.13u
 XRSO_P OUTP RSTB OUTM VDD sg13_lv_pmos w=2u l=0.13u

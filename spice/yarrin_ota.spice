@@ -17,7 +17,8 @@ XMINM foldp INM tail tail sg13_lv_pmos w=96u l=0.5u ng=12
 XMSRCP srcp VBP VDD VDD sg13_lv_pmos w=48u l=1u ng=8
 XMSRCM srcm VBP VDD VDD sg13_lv_pmos w=48u l=1u ng=8
 
-* PMOS cascodes
+* PMOS cascodes, 8 units like the sources
+* L = 0.5 um is enough here, since the NMOS side sets the output resistance and so the gain.
 XMPCP OUTP VBPC srcp VDD sg13_lv_pmos w=48u l=0.5u ng=8
 XMPCM OUTM VBPC srcm VDD sg13_lv_pmos w=48u l=0.5u ng=8
 

@@ -87,12 +87,12 @@ def test_settle_figure_ignores_the_closing_edge(tmp_path):
     from yarrin.measure import settle
     tau = 6e-9
     _settle_record(tmp_path, tau, kick=0.4e-3)
-    figures = settle(tmp_path, 1.2)
+    figures = settle(tmp_path, 1.2, 0.6)
     assert figures["settle_ns"] == pytest.approx(tau * np.log(1e3) * 1e9, rel=0.03)
     # the step counts from phi2 at VDD/2, a quarter of a nanosecond into the edge
     assert figures["step_mv"] == pytest.approx(-270 * np.exp(-0.25e-9 / tau), rel=0.01)
     _settle_record(tmp_path, 2 * tau, kick=0.0)
-    assert settle(tmp_path, 1.2)["settle_ns"] > 1.8 * figures["settle_ns"]
+    assert settle(tmp_path, 1.2, 0.6)["settle_ns"] > 1.8 * figures["settle_ns"]
 
 
 def test_settle_figure_needs_one_release(tmp_path):
@@ -101,4 +101,57 @@ def test_settle_figure_needs_one_release(tmp_path):
     flat = np.zeros_like(t)
     np.savetxt(tmp_path / "settle.txt", np.column_stack([t, flat, t, flat, t, flat]))
     with pytest.raises(RecordError, match="reset fell 0 times"):
-        settle(tmp_path, 1.2)
+        settle(tmp_path, 1.2, 0.6)
+
+
+def test_settle_figure_refuses_a_step_of_the_wrong_size(tmp_path):
+    from yarrin.measure import first_integrator_gain, settle
+    assert first_integrator_gain() == pytest.approx(7 / 31)
+    _settle_record(tmp_path, 6e-9, kick=0.0)
+    with pytest.raises(RecordError, match="stepped"):
+        settle(tmp_path, 1.2, 1.2)
+    with pytest.raises(RecordError, match="stepped"):
+        settle(tmp_path, 1.2, 0.3)
+
+
+def _modulator_record(path, skip_decision=None):
+    """A clean run: EN at 0.5 us, VALID after 84 cycles, DOUT = +1 on three of four edges."""
+    period = 195.3125e-9
+    t = np.arange(0, 0.5e-6 + 290 * period, 0.5e-9)
+    phase = ((t - period / 4) % period) / period
+    clk = np.where(phase < 0.5, 1.2, 0.0)
+    en = np.where(t > 0.5e-6, 1.2, 0.0)
+    valid = np.where(t > 0.5e-6 + 84 * period, 1.2, 0.0)
+    rst = np.where((t > 0.5e-6) & (t < 0.5e-6 + 28 * period), 1.2, 0.0)
+    cycle = np.floor((t - period / 4 - period / 2) / period)
+    dout = np.where(cycle % 4 == 3, 0.0, 1.2)
+    p2d = np.where((phase > 0.52) & (phase < 0.98), 1.2, 0.0)
+    done = np.where((phase > 0.50) & (phase < 0.99), 1.2, 0.0)
+    if skip_decision is not None:
+        done = np.where(np.abs(t - skip_decision) < 50e-9, 0.0, done)
+    idd = np.full_like(t, 400e-6)
+    itail = np.full_like(t, 80e-6)
+    columns = [clk, en, valid, dout, idd, p2d, done, rst, itail]
+    np.savetxt(path / "modulator.txt", np.column_stack([c for v in columns for c in (t, v)]))
+    return period
+
+
+def test_modulator_figures_of_a_known_record(tmp_path):
+    from yarrin.measure import modulator
+    period = _modulator_record(tmp_path)
+    figures = modulator(tmp_path, 1.2)
+    assert figures["mean"] == pytest.approx(0.5, abs=0.011)
+    assert figures["wake_us"] == pytest.approx(84 * period * 1e6, rel=0.01)
+    assert figures["power_mw"] == pytest.approx(0.48, rel=0.01)
+    # edges sit on the 0.5 ns grid of the record
+    assert figures["bit_margin_ns"] == pytest.approx(0.02 * period * 1e9, abs=0.6)
+    assert figures["dout_hold_ns"] == pytest.approx(period / 2 * 1e9, abs=1)
+
+
+def test_modulator_refuses_a_cycle_without_a_decision(tmp_path):
+    from yarrin.measure import modulator
+    period = _modulator_record(tmp_path)
+    edge = (np.ceil(0.5e-6 / period) + 150) * period + period / 4 + 0.52 * period
+    _modulator_record(tmp_path, skip_decision=edge)
+    with pytest.raises(RecordError, match="no decision"):
+        modulator(tmp_path, 1.2)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+NETLISTS = Path(__file__).resolve().parent.parent / "spice"
+
 
 class RecordError(ValueError):
     pass
@@ -112,12 +114,14 @@ def modulator(folder, vdd, settle_cycles=56, cycles=200):
     p2d_rise = crossings(*data["p2d"], half, +1)
     done_rise = crossings(*data["done"], half, +1)
     p2d_rise = p2d_rise[(p2d_rise > start) & (p2d_rise < stop)]
+    # Each phi2d edge needs its own decision, within 20 ns either side: an older one would
+    # pass for a large margin.
     margins = []
     for edge in p2d_rise:
-        earlier = done_rise[done_rise <= edge + 50e-9]
-        if len(earlier) == 0:
-            raise RecordError("no decision near a phi2d edge")
-        margins.append(edge - earlier[-1])
+        near = done_rise[(done_rise > edge - 20e-9) & (done_rise <= edge + 20e-9)]
+        if len(near) == 0:
+            raise RecordError(f"no decision within 20 ns of the phi2d edge at {edge * 1e6:.4f} us")
+        margins.append(edge - near[-1])
     figures["bit_margin_ns"] = float(np.min(margins) * 1e9)
 
     rst_fall = crossings(*data["rst"], half, -1)
@@ -133,7 +137,7 @@ def modulator(folder, vdd, settle_cycles=56, cycles=200):
     return figures
 
 
-def settle(folder, vdd):
+def settle(folder, vdd, vref):
     data = read_wrdata(folder / "settle.txt", ["p2", "v1", "rst"])
     t, p2 = data["p2"]
     release = crossings(*data["rst"], vdd / 2, -1)
@@ -151,8 +155,22 @@ def settle(folder, vdd):
     if len(ends) < 1:
         raise RecordError("phi2 never fell")
     tv, v1 = data["v1"]
+    step = float(np.interp(ends[0], tv, v1) - np.interp(start, tv, v1))
+
+    # The bench steps u - y by -2 vref, so v1 must move by -2 vref CS1/CF1. A step far from it
+    # (a reference switch that never closed, a railed OTA) would time some other transient.
+    expected = -2 * vref * first_integrator_gain()
+    if abs(step - expected) > 0.1 * abs(expected):
+        raise RecordError(f"v1 stepped {step * 1e3:.1f} mV, not {expected * 1e3:.1f} mV")
     return {"settle_ns": settle_time(tv, v1, start, ends[0], 1e-3) * 1e9,
-            "step_mv": float((np.interp(ends[0], tv, v1) - np.interp(start, tv, v1)) * 1e3)}
+            "step_mv": step * 1e3}
+
+
+def first_integrator_gain(netlist=NETLISTS / "yarrin_int1_sc.spice"):
+    """CS1/CF1 from the unit counts of the first integrator's netlist."""
+    from yarrin.coefficients import capacitor_arrays
+    arrays = capacitor_arrays(Path(netlist).read_text())
+    return arrays["CS1"]["P"] / arrays["CF1"]["P"]
 
 
 BENCHES = {"modulator": modulator, "settle": settle}
@@ -163,10 +181,16 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
     args = parser.parse_args(argv)
     if math.isnan(args.vdd):
         raise RecordError("the supply voltage is not given")
-    for name, value in BENCHES[args.bench](Path(args.folder), args.vdd).items():
+    extra = {}
+    if args.bench == "settle":
+        if math.isnan(args.vref):
+            raise RecordError("the reference voltage is not given")
+        extra["vref"] = args.vref
+    for name, value in BENCHES[args.bench](Path(args.folder), args.vdd, **extra).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -41,7 +41,9 @@ window now ends where phi2 starts to fall (95% of VDD), and the same run reads 4
 ## Loop and rejection benches
 
 **The loop benches loaded the OTAs with the wrong comparator.** A grounded 0.45 pF stood for the
-floating 9 and 11 unit summing array. The benches now hold the real front end.
+floating 9 and 11 unit summing array. A hand copy of the array then stood in, with its bottom
+plates on phi1 where the comparator's follow phi2 low. The benches now instantiate the comparator
+itself, with LAT low, and read the same figures to 0.01 dB and 0.01 degree at tt and ss_cold.
 
 **Opening the loop at the gates removed gate loads.** Breaking the loop at the OTA inputs and at
 CMC took the input and sink gate capacitance off the summing and control nodes, so the
@@ -126,3 +128,12 @@ enters power-down, is still 0.5 ns.
 enabled from the first instant, no DC solution was found. The bench now ramps the supply and its
 controls from zero and releases the reset after 24 cycles, once the bias has started, and reads
 61 ns at ss_cold.
+
+**Some figures could pass on a broken circuit.** A loop gain that never reached 1 was reported as
+180 degrees of margin in every phase, so a dead OTA2 would have met its phase-margin row. The
+decision margin took the last decision before each phi2d edge, however old. The settling figure
+timed whatever v1 did, the bias start-up figure could settle on leakage, and the power-down figure
+did not ask whether the macro had woken. Now only the reset phases may report 180 degrees for the
+differential loop, every phi2d edge needs a decision within 20 ns, v1 must step by -2 vref CS1/CF1
+within 10%, the start-up figure needs 50 uA in the OTA, and the power-down figure needs 100 uA
+drawn while EN was high. Each withholds its figure otherwise.
