@@ -75,10 +75,12 @@ between a decision and the rise of phi2d was 0.32 ns at ss_cold and 2.2 to 2.9 n
 first OTA's tail current at the reset release was within 0.5% of its value while converting at
 every corner (84.4 µA against 84.1 µA at tt), and the release came 5.41 µs after EN.
 
-The modulator bench ran for 927 s at ss_cold on one thread in that run, with eight other
-simulations beside it on eight cores, and for 819 s in the clean-clone run of the commit before,
-with seven beside it. The plan's target of 5 minutes is not met. The powerdown bench at ss_cold
-took 917 s. The whole CI run took 983 s.
+The modulator bench ran for 927 s at ss_cold on one thread in that run, with eight other simulations
+beside it on eight cores, and for 819 s in the clean-clone run of the commit before, with seven
+beside it. The plan's target of 5 minutes is not met. The bench's own tolerances (relative 1e-3,
+xtrtol 7) were checked at tt against 1e-4 and trtol 1: the mean read 0.25 against 0.24, power 0.4602
+against 0.4601 mW, and the run took 2437 s. The powerdown bench at ss_cold took 917 s. The whole CI
+run took 983 s.
 
 The run noted that the powerdown bench's operating point converged only through ngspice's
 transient fallback. Both supplies of that bench start at zero, so every node starts there too.
