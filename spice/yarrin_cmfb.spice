@@ -40,6 +40,4 @@ XPBM1 bbm P1B VCM VDD sg13_lv_pmos w=1u l=0.13u
 XNBPR tbp P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u
 XNBMR tbm P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* control node wiring
-XWCMC CMC VSS cparasitic c=10f
 .ends

@@ -111,13 +111,4 @@ XCF1M29 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M30 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M31 VGP OUTM cap_cmim w=11.95u l=11.95u
 
-* Wire loads (estimates)
-XWBP BOTP VSS cparasitic c=40f
-XWBM BOTM VSS cparasitic c=40f
-XWTP TOPP VSS cparasitic c=25f
-XWTM TOPM VSS cparasitic c=25f
-XWGP VGP VSS cparasitic c=20f
-XWGM VGM VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=30f
-XWOM OUTM VSS cparasitic c=30f
 .ends yarrin_int1_sc
