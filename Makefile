@@ -15,12 +15,15 @@ SEQ_VVP := build/rtl/yarrin_sequencer.vvp
 SEQ_JSON := build/rtl/yarrin_sequencer.json
 SEQ_CELLS := build/rtl/yarrin_sequencer_cells.spice
 GMID := build/gmid/.done
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT := build/layout/yarrin_int1.gds
+PICTURE := doc/yarrin_int1_layout.png
 
-.PHONY: all build venv gmid coefficients test check modulator clean
+.PHONY: all build venv gmid coefficients layout picture test check modulator clean
 
 all: build modulator
 
-build: venv $(SEQ_VVP) $(SEQ_CELLS) $(GMID)
+build: venv $(SEQ_VVP) $(SEQ_CELLS) $(GMID) layout
 
 venv: $(VENV)/.done
 
@@ -45,6 +48,17 @@ $(SEQ_CELLS): $(SEQ_JSON) $(VENV)/.done yarrin/gatenetlist.py
 	$(PY) -m yarrin.gatenetlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--top yarrin_sequencer --ports "clk en bias_en int_reset valid VDD VSS"
 
+# First integrator layout, drawn from the script on the kit's PCells
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/yarrin_int1.py layout/pcells.py $(VENV)/.done
+	$(PY) layout/yarrin_int1.py
+
+picture: $(PICTURE)
+
+$(PICTURE): $(LAYOUT) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) yarrin_int1 $@
+
 # Sizing tables and loop coefficients
 gmid: $(GMID)
 
@@ -62,7 +76,7 @@ modulator: build
 test: build
 	$(PY) -m pytest -q tests
 
-check: test
+check: test layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

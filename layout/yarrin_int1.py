@@ -354,7 +354,7 @@ SC_LINES = {"TOPP": (-9.6, -8.6), "BOTP": (-8.0, -7.0)}     # Metal4 over the sw
 SC_RUN = (-6.0, -3.5)                                        # VGM on TopMetal1 over OUTP on Metal5
 
 
-def draw_switches(sc, trunks, centre):
+def draw_switches(sc, trunks, centre, inputs):
     lines = bus_lines(SC_BUS, -19.0)
     lines["INN"] = lines["INP"]
     west, east = -16.0, 2 * centre + 16.0
@@ -408,17 +408,18 @@ def draw_switches(sc, trunks, centre):
         box("m4", at(-5.0), SC_LINES["BOTP"][0], at(11.81), SC_LINES["BOTP"][1])
 
         # summing node and output: runs towards the centre, then down across the bus
-        box("tm1", at(-8.2), SC_RUN[0], centre + side * 6.75, SC_RUN[1])
-        box("tm1", centre + side * 6.75, bottom, centre + side * 9.25, SC_RUN[1])
+        gate = centre + inputs[name("VGM")]
+        box("tm1", at(-8.2), SC_RUN[0], gate - side * 1.25, SC_RUN[1])
+        box("tm1", gate - 1.25, bottom, gate + 1.25, SC_RUN[1])
         box("m5", at(-3.25), SC_RUN[0], centre + side * 19.0, SC_RUN[1])
         box("m5", centre + side * 19.0, bottom, centre + side * 21.0, SC_RUN[1])
-        sc.label(name("VGM"), "tm1", centre + side * 8.0, bottom + 0.5)
+        sc.label(name("VGM"), "tm1", gate, bottom + 0.5)
         sc.label(name("OUTP"), "m5", centre + side * 20.0, bottom + 0.5)
 
         # to the reset switches in the middle
-        lo, hi = sorted((centre + side * 6.75, centre + side * 9.25))
+        lo, hi = gate - 1.25, gate + 1.25
         sc.stack("m4", "tm1", lo, -10.43, hi, -9.17)
-        box("m4", centre + side * 1.11, -10.3, centre + side * 9.25, -9.3)
+        box("m4", centre + side * 1.11, -10.3, gate + side * 1.25, -9.3)
         lo, hi = sorted((centre + side * 19.0, centre + side * 21.0))
         y0, y1 = (-12.6, -11.6) if side < 0 else (-14.2, -13.2)
         sc.stack("m4", "m5", lo, y0, hi, y1)
@@ -454,10 +455,12 @@ def draw_switches(sc, trunks, centre):
     return lines, bottom
 
 
-def yarrin_int1_sc():
+def yarrin_int1_sc(inputs):
+    """inputs: where the OTA takes VGM and VGP, from its axis."""
     sc = Cell("yarrin_int1_sc")
     trunks, centre, _ = draw_array(sc)
-    draw_switches(sc, trunks, centre)
+    sc.lines, sc.bottom = draw_switches(sc, trunks, centre, inputs)
+    sc.centre = centre
     return sc
 
 
@@ -538,6 +541,8 @@ def yarrin_cmfb():
     for net, (y, width) in lines.items():
         cf.rect("m3", -0.5, y - width / 2, CMFB_WIDTH + 0.5, y + width / 2)
         cf.label(net, "m3", -0.2, y)
+    cf.lines, cf.top = lines, 28.1
+    cf.sensing = {"OUTP": (24.4, 35.6), "OUTM": (38.4, 49.6)}     # Metal5 bottom plates, from 16.9 up
     return cf
 
 
@@ -559,7 +564,7 @@ OTA_FOLD_X = 24.0                       # fold node trunks on Metal5
 
 def yarrin_ota():
     ota = Cell("yarrin_ota")
-    lines, risers = {}, []
+    lines, risers, gates, caps = {}, [], {}, []
 
     def size(name):
         kind, w, l, ng = OTA_SIZES[name]
@@ -606,6 +611,7 @@ def yarrin_ota():
         y = devices[0].y0
         ota.rect("m1", west, y - 0.41, east, y - 0.25)
         ota.label(net, "m1", west + 0.3, y - 0.33)
+        gates[net] = (west + 0.3, snap(y - 0.33))
 
     def mirrored(name, x, y, nets):
         width = size(name)[0]
@@ -710,6 +716,7 @@ def yarrin_ota():
     for side, net in ((-1, "OUTP"), (1, "OUTM")):
         left = cap_x if side < 0 else -cap_x - OTA_LOAD
         ota.place(variant("cmim", w=f"{OTA_LOAD:g}u", l=f"{OTA_LOAD:g}u"), left, in_bottom)
+        caps.append((left, in_bottom))
         centre = left + OTA_LOAD / 2
         reach(net, centre - 0.82, centre + 0.82)
         ota.stack("m4", "tm1", centre - 0.82, lines[net][1] - 0.5, centre + 0.82, lines[net][2] + 0.5)
@@ -747,8 +754,74 @@ def yarrin_ota():
     ota.label("VDD", "m4", lines["VDD"][3] + 0.3, sum(lines["VDD"][1:3]) / 2)
     ota.label("VSS", "m4", lines["VSS2"][3] + 0.3, sum(lines["VSS2"][1:3]) / 2)
     ota.label("VBPC", "m2", lines["VBPC"][3] + 0.2, sum(lines["VBPC"][1:3]) / 2)
-    ota.inputs, ota.top_edge, ota.west = inputs, top_edge, west
+    ota.inputs, ota.top_edge, ota.west, ota.lines, ota.gates, ota.caps = inputs, top_edge, west, lines, gates, caps
+    ota.bottom = lines["VSS2"][1] - 0.6
     return ota
+
+
+# Parent: the OTA under the array's summing-node and output drops, the CMFB under the OTA
+
+PARENT_LINKS = ["P1", "P1B", "P2", "P2B", "VDD", "VSS", "VBN", "CMC"]   # west of the OTA, down to the CMFB
+PARENT_PORTS = {"V1P": "OUTP", "V1M": "OUTM"}
+
+
+def yarrin_int1(sc, ota, cmfb):
+    top = Cell("yarrin_int1")
+    centre = sc.centre
+    ota_y = sc.bottom - ota.top_edge
+    cmfb_y = ota_y + ota.bottom - 5.0 - cmfb.top
+    cmfb_x = centre - CMFB_CENTRE
+    top.children = [(sc, 0.0, 0.0), (ota, centre, ota_y), (cmfb, cmfb_x, cmfb_y)]
+
+    # supplies between the array's bus and the OTA: VDD on Metal4 stubs, VSS up from the load plates
+    vdd = sc.lines["VDD"][0]
+    y0, y1 = (ota_y + edge for edge in ota.lines["VDD"][1:3])
+    for x in (centre - 14.0, centre + 14.0):
+        top.via("m3", x - 0.5, vdd - 0.5, x + 0.5, vdd + 0.5)
+        top.rect("m4", x - 0.5, y0, x + 0.5, vdd + 0.5)
+    vss = sc.lines["VSS"][0]
+    for left, bottom in ota.caps:
+        x = centre + left + OTA_LOAD / 2
+        top.rect("m5", x - 1.0, ota_y + bottom + OTA_LOAD, x + 1.0, vss + 0.5)
+        top.stack("m3", "m5", x - 1.0, vss - 0.5, x + 1.0, vss + 0.5)
+
+    # outputs on down through the OTA to the CMFB's sensing plates
+    for net, side in (("OUTP", -1), ("OUTM", 1)):
+        x = centre + side * OTA_OUT_X
+        jog = cmfb_y + cmfb.top + 2.0
+        plate = [cmfb_x + edge for edge in cmfb.sensing[net]]
+        reach = (plate[0] + 1.0, plate[0] + 3.0) if side < 0 else (plate[1] - 3.0, plate[1] - 1.0)
+        top.rect("m5", x - 1.0, jog - 1.0, x + 1.0, ota_y + ota.lines[net][2])
+        top.rect("m5", min(x - 1.0, reach[0]), jog - 1.0, max(x + 1.0, reach[1]), jog + 1.0)
+        top.rect("m5", reach[0], cmfb_y + cmfb.top - 1.0, reach[1], jog + 1.0)
+
+    # clocks and supplies from the array's bus, and the OTA's CMFB nets, down to the CMFB's bus
+    for k, net in enumerate(PARENT_LINKS):
+        x = 17.0 + 0.8 * k
+        bottom = cmfb_y + cmfb.lines[net][0]
+        if net in sc.lines:
+            start = sc.lines[net][0]
+            top.via("m2", x - 0.145, start - 0.145, x + 0.145, start + 0.145)
+        else:
+            start = ota_y + ota.gates[net][1]
+            top.rect("m1", x - 0.145, start - 0.08, centre + ota.west + 0.5, start + 0.08)
+            top.via("m1", x - 0.145, start - 0.145, x + 0.145, start + 0.145)
+        top.rect("m2", x - 0.15, bottom - 0.145, x + 0.15, start + 0.145)
+        top.via("m2", x - 0.145, bottom - 0.145, x + 0.145, bottom + 0.145)
+        width = cmfb.lines[net][1]
+        top.rect("m3", x - 0.145, bottom - width / 2, cmfb_x, bottom + width / 2)
+
+    # ports
+    for net, (y, width) in sc.lines.items():
+        top.label(net, "m3", 2 * centre + 15.7 if net == "INN" else -15.7, y)
+    top.label("VCM", "m3", cmfb_x - 0.2, cmfb_y + cmfb.lines["VCM"][0])
+    for net in ("VBP", "VBNC", "VBN"):
+        top.label(net, "m1", centre + ota.gates[net][0], ota_y + ota.gates[net][1])
+    vbpc = ota.lines["VBPC"]
+    top.label("VBPC", "m2", centre + vbpc[3] + 0.2, ota_y + (vbpc[1] + vbpc[2]) / 2)
+    for port, net in PARENT_PORTS.items():
+        top.label(port, "m5", centre + (-1 if net == "OUTP" else 1) * OTA_OUT_X, sc.bottom + 0.5)
+    return top
 
 
 def build(cells):
@@ -763,10 +836,13 @@ def build(cells):
             one.cell.add(gdstk.Reference(devices[key], (x, y)))
         library.add(one.cell)
     for one in cells:
-        for child in getattr(one, "children", []):
-            one.cell.add(child)
+        for child, x, y in getattr(one, "children", []):
+            one.cell.add(gdstk.Reference(child.cell, (snap(x), snap(y))))
     library.write_gds(str(OUT / "yarrin_int1.gds"))
 
 
 if __name__ == "__main__":
-    build([yarrin_int1_sc(), yarrin_cmfb(), yarrin_ota()])
+    ota = yarrin_ota()
+    sc = yarrin_int1_sc({"VGM": ota.inputs["INM"], "VGP": ota.inputs["INP"]})
+    cmfb = yarrin_cmfb()
+    build([sc, ota, cmfb, yarrin_int1(sc, ota, cmfb)])
