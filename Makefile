@@ -1,4 +1,5 @@
 # Yarrin build and checks
+SHELL := /bin/bash
 
 PYTHON ?= python3
 VENV := .venv
@@ -16,7 +17,7 @@ SEQ_JSON := build/rtl/yarrin_sequencer.json
 SEQ_CELLS := build/rtl/yarrin_sequencer_cells.spice
 GMID := build/gmid/.done
 
-.PHONY: all build venv gmid coefficients test check modulator clean
+.PHONY: all build venv gmid coefficients test check modulator crossings psrr-tran clean
 
 all: build modulator
 
@@ -58,6 +59,20 @@ coefficients: venv
 # Main job: the modulator bench at one corner
 modulator: build
 	$(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER)
+
+# Runs outside CI: each block's shortest bench at the crossings, and the transient rejection check
+CROSSINGS := crossings/yarrin_crossings.toml
+CROSSING_BENCHES := switch bias_start ota1_loop ota2_loop ota1_psrr integ1_settle
+CROSSING_CORNERS := ss_cold_bcs,ss_hot_bcs,ff_lv_hot,ff_lv_hot_wcs,ff_hot_wcs,ff_cold
+JOBS ?= 2
+
+crossings: build
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/crossings | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
+		$(PY) -m yarrin.crossings build/crossings/spec/values.csv && exit $$status
+
+psrr-tran: build
+	$(SIGNOFF) sim $(CROSSINGS) psrr_tran ota1_psrr --corner tt --samples 0 -j $(JOBS) --out build/psrr_tran
 
 test: build
 	$(PY) -m pytest -q tests

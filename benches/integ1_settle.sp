@@ -65,7 +65,8 @@ XCOMP vdd 0 v1p v1m v2p v2m vcm p2 p2b lat dout decp decm decided yarrin_comp
 * The summing nodes have no DC path of their own, so a 1 Tohm shunt on every node lets the
 * operating point solve.
 .option rshunt=1e12
-.tran 0.1n {tstop}
+* A 1 ns step limit reads 72.22 ns at ss_hot against 72.24 ns with 0.1 ns, in half the time.
+.tran 0.1n {tstop} 0 1n
 .control
 save v(p2) v(v1p) v(v1m) v(rst)
 run

@@ -59,14 +59,16 @@ Cdout dout 0 50f
 Cvalid valid 0 50f
 
 * The comparator's summing nodes have no DC path of their own, so a 1 Tohm shunt on every node
-* lets the operating point solve. A relative tolerance of 1e-3 and xtrtol=7 below cut the run at
-* tt from 2437 s to about 810 s, and the mean moved by one bit in 200 (0.25 to 0.24).
-.option rshunt=1e12 reltol=1e-3
-.tran 1n {tstop}
+* lets the operating point solve. Against a run at reltol 1e-4 and trtol 1 at tt (2215 s), the
+* settings below read the same mean to one bit (0.24 against 0.25) and power, wake-up and DOUT
+* timing within 0.1%. Trapezoidal integration was faster still but stopped at tt with a time step
+* too small, as did gear with xtrtol=12.
+.option rshunt=1e12 reltol=2e-3 klu
+.tran 1n {tstop} 0 5n
 .control
 * ngspice drops trtol to 1 for the whole circuit when it holds XSPICE devices, which nearly doubles
 * the run. The bridges and the sequencer need no tighter steps than the transistors.
-set xtrtol=7
+set xtrtol=10
 save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
 run
 let idd = -i(vdd)

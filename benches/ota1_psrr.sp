@@ -148,8 +148,10 @@ foreach phase $phases
   let rej = -db(abs(v(outp)-v(outm))/abs(v(vdd)) + 1e-15)
   meas ac rmin min rej from=1 to=1meg
   meas ac r1m find rej at=1meg
+  meas ac r100k find rej at=100k
   set r_$phase = $&rmin
   set r1m_$phase = $&r1m
+  set r100k_$phase = $&r100k
 
   let kk = $k + 1
   set k = $&kk
@@ -163,6 +165,10 @@ if ok
   echo psrr_1mhz_db = $&r1mworst
   echo psrr_phi1_db = $r_phi1
   echo psrr_phi2_db = $r_phi2
+  echo psrr_100khz_phi1_db = $r100k_phi1
+  echo psrr_100khz_phi2_db = $r100k_phi2
+  echo psrr_1mhz_phi1_db = $r1m_phi1
+  echo psrr_1mhz_phi2_db = $r1m_phi2
 else
   echo operating point check failed, no figures
 end

@@ -61,10 +61,14 @@ Cvb validb 0 50f
 
 * 1e-3 of relative tolerance cuts the run to a third. At tt and ff_hot it read the same current as
 * 1e-4 to within 0.1 nA (22.615 against 22.615 nA, 1.2074 against 1.2073 uA).
-.option reltol=1e-3
+* The two copies and the cells give the default sparse solver so much fill-in that it spent two
+* thirds of the run factoring; KLU takes the run at ss_cold from 724 s to 333 s for the same current.
+* A 5 ns step limit stopped the run in the supply ramp with a time step too small.
+.option reltol=1e-3 klu
 .tran 1n {tstop}
 
 .control
+save i(vdda) i(vddb)
 run
 
 * Both copies must have woken, bias and clocks running, before EN fell: a macro that never

@@ -155,3 +155,97 @@ def test_modulator_refuses_a_cycle_without_a_decision(tmp_path):
     _modulator_record(tmp_path, skip_decision=edge)
     with pytest.raises(RecordError, match="no decision"):
         modulator(tmp_path, 1.2)
+
+
+def _offset_record(path, name, first, vos, leak, cycles=24):
+    """Phi2 ends every 195 ns after a release at 100 ns; v1 moves by g1 (vos - y vref) plus a leak term."""
+    period = 195.3125e-9
+    gain, vref = 7 / 31, 0.6
+    t = np.arange(0, 100e-9 + (cycles + 1) * period, 0.25e-9)
+    phase = ((t - 100e-9) % period) / period
+    p2 = np.where((t > 100e-9) & (phase > 0.5) & (phase < 0.95), 1.2, 0.0)
+    rst = np.where(t < 100e-9, 1.2, 0.0)
+    # v1 holds its value from each phi2 until the next one
+    index = np.floor((t - 100e-9) / period - 0.5).astype(int)
+    v1 = np.zeros_like(t)
+    level = 0.0
+    levels = []
+    for k in range(cycles + 1):
+        y = first if k % 2 == 0 else -first
+        level += gain * (vos - y * vref) + leak * first
+        levels.append(level)
+    for k, value in enumerate(levels):
+        v1[index == k] = value
+    np.savetxt(path / name, np.column_stack([t, p2, t, v1, t, rst]))
+
+
+def test_offset_of_a_known_drift_in_both_pattern_orders(tmp_path):
+    from yarrin.measure import offset
+    _offset_record(tmp_path, "offset_first_high.txt", +1, 1.5e-3, 20e-6)
+    _offset_record(tmp_path, "offset_first_low.txt", -1, 1.5e-3, 20e-6)
+    figures = offset(tmp_path, 1.2, 0.6)
+    assert figures["offset_mv"] == pytest.approx(1.5, rel=0.02)
+    assert figures["leak_mv"] == pytest.approx(20e-3 / (7 / 31), rel=0.02)
+    # a negative offset reads negative, and the leak alone averages out
+    _offset_record(tmp_path, "offset_first_high.txt", +1, -0.7e-3, 0.0)
+    _offset_record(tmp_path, "offset_first_low.txt", -1, -0.7e-3, 0.0)
+    assert offset(tmp_path, 1.2, 0.6)["offset_mv"] == pytest.approx(-0.7, rel=0.02)
+    _offset_record(tmp_path, "offset_first_high.txt", +1, 0.0, -30e-6)
+    _offset_record(tmp_path, "offset_first_low.txt", -1, 0.0, -30e-6)
+    assert offset(tmp_path, 1.2, 0.6)["offset_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_offset_refuses_missing_short_and_wrong_records(tmp_path):
+    from yarrin.measure import offset
+    _offset_record(tmp_path, "offset_first_high.txt", +1, 1e-3, 0.0)
+    with pytest.raises(RecordError, match="missing"):
+        offset(tmp_path, 1.2, 0.6)
+    _offset_record(tmp_path, "offset_first_low.txt", -1, 1e-3, 0.0, cycles=8)
+    with pytest.raises(RecordError, match="phi2 ends"):
+        offset(tmp_path, 1.2, 0.6)
+    _offset_record(tmp_path, "offset_first_low.txt", -1, 1e-3, 0.0)
+    with pytest.raises(RecordError, match="stepped"):
+        offset(tmp_path, 1.2, 1.2)
+    with pytest.raises(RecordError, match="even"):
+        offset(tmp_path, 1.2, 0.6, cycles=15)
+
+
+def _psrr_record(path, name, direct, image, frequency, cycles=60):
+    """Phi2 ends every period after a release at 100 ns, v1 alternating, with a tone and its image added."""
+    period = 195.3125e-9
+    t = np.arange(0, 100e-9 + (cycles + 1) * period, 0.25e-9)
+    phase = ((t - 100e-9) % period) / period
+    p2 = np.where((t > 100e-9) & (phase > 0.5) & (phase < 0.95), 1.2, 0.0)
+    rst = np.where(t < 100e-9, 1.2, 0.0)
+    index = np.floor((t - 100e-9) / period - 0.5).astype(int)
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    v1 = np.where(index >= 0, -0.07 + 0.07 * sign, 0.0)
+    held = 100e-9 + (index + 0.95) * period
+    v1 = v1 + direct * np.sin(2 * np.pi * frequency * held) + image * sign * np.cos(2 * np.pi * frequency * held)
+    np.savetxt(path / name, np.column_stack([t, p2, t, v1, t, rst]))
+
+
+def test_psrr_tran_reads_a_known_tone_and_image(tmp_path):
+    from yarrin.measure import psrr_tran
+    _psrr_record(tmp_path, "psrr_quiet.txt", 0, 0, 1e5)
+    _psrr_record(tmp_path, "psrr_tone100k.txt", 50e-6, 0, 1e5)
+    _psrr_record(tmp_path, "psrr_tone1meg.txt", 0, 5e-6, 1e6)
+    figures = psrr_tran(tmp_path, 1.2)
+    assert figures["tone_100khz_db"] == pytest.approx(60, abs=0.1)
+    assert figures["image_100khz_db"] > 100
+    assert figures["image_1mhz_db"] == pytest.approx(80, abs=0.1)
+    assert figures["tone_1mhz_db"] > 100
+    # a tone twice as large reads 6 dB less rejection
+    _psrr_record(tmp_path, "psrr_tone100k.txt", 100e-6, 0, 1e5)
+    assert psrr_tran(tmp_path, 1.2)["tone_100khz_db"] == pytest.approx(54, abs=0.1)
+
+
+def test_psrr_tran_refuses_missing_and_short_runs(tmp_path):
+    from yarrin.measure import psrr_tran
+    _psrr_record(tmp_path, "psrr_quiet.txt", 0, 0, 1e5)
+    _psrr_record(tmp_path, "psrr_tone100k.txt", 50e-6, 0, 1e5)
+    with pytest.raises(RecordError, match="missing"):
+        psrr_tran(tmp_path, 1.2)
+    _psrr_record(tmp_path, "psrr_tone1meg.txt", 0, 5e-6, 1e6, cycles=30)
+    with pytest.raises(RecordError, match="phi2 ends"):
+        psrr_tran(tmp_path, 1.2)

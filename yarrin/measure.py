@@ -166,6 +166,83 @@ def settle(folder, vdd, vref):
             "step_mv": step * 1e3}
 
 
+def phase2_ends(folder, name, vdd):
+    """Times of the phi2 ends after the integrators' release, and v1 there, from one run."""
+    data = read_wrdata(folder / name, ["p2", "v1", "rst"])
+    release = crossings(*data["rst"], vdd / 2, -1)
+    if len(release) != 1:
+        raise RecordError(f"{name}: the reset fell {len(release)} times")
+    ends = crossings(*data["p2"], 0.95 * vdd, -1)
+    ends = ends[ends > release[0]]
+    return ends, sample(*data["v1"], ends)
+
+
+def offset(folder, vdd, vref, skip=2, cycles=16):
+    """Input-referred offset of the loop from the first integrator's drift under both DAC patterns.
+
+    With the inputs shorted, v1 moves by g1 (vos - y vref) each cycle, so over an even number of
+    cycles of an alternating pattern it drifts by cycles g1 vos. The first bit adds a leak term
+    whose sign follows the pattern's, and the mean of both patterns removes it.
+    """
+    if cycles < 2 or cycles % 2:
+        raise RecordError("the drift needs an even number of cycles")
+    gain = first_integrator_gain()
+    drifts = {}
+    for pattern in ("first_high", "first_low"):
+        _, v1 = phase2_ends(folder, f"offset_{pattern}.txt", vdd)
+        if len(v1) < skip + cycles + 1:
+            raise RecordError(f"offset_{pattern}.txt holds {len(v1)} phi2 ends, not {skip + cycles + 1}")
+        step = v1[skip + 1] - v1[skip]
+        if abs(abs(step) - gain * vref) > 0.2 * gain * vref:
+            raise RecordError(f"offset_{pattern}.txt: v1 stepped {step * 1e3:.1f} mV, not {gain * vref * 1e3:.1f} mV")
+        drifts[pattern] = (v1[skip + cycles] - v1[skip]) / (cycles * gain)
+    return {"offset_mv": (drifts["first_high"] + drifts["first_low"]) / 2 * 1e3,
+            "leak_mv": (drifts["first_high"] - drifts["first_low"]) / 2 * 1e3}
+
+
+def tone_fit(times, values, frequency, period):
+    """Amplitudes of a tone and of its image about half the sampling rate, by least squares.
+
+    The image is the tone multiplied by (-1)^n, which is where a coupling whose sign follows an
+    alternating DAC pattern puts it. A constant and a slope take up the start of the tone.
+    """
+    n = np.round((times - times[0]) / period)
+    sign = np.where(n % 2 == 0, 1.0, -1.0)
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.cos(phase), np.sin(phase), sign * np.cos(phase), sign * np.sin(phase),
+                             np.ones_like(times), times - times[0]])
+    if len(times) < 2 * basis.shape[1]:
+        raise RecordError(f"{len(times)} samples are too few to fit a tone")
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    return float(np.hypot(*coefficients[0:2])), float(np.hypot(*coefficients[2:4])), float(np.std(residual))
+
+
+def psrr_tran(folder, vdd, period=195.3125e-9, skip=4, tone=50e-3):
+    """Supply rejection of the switched first integrator from the difference of a run with a supply
+    tone and one without, sampled at the end of each phi2."""
+    gain = first_integrator_gain()
+    ends, quiet = phase2_ends(folder, "psrr_quiet.txt", vdd)
+    figures = {}
+    for name, label, frequency in (("100khz", "100k", 100e3), ("1mhz", "1meg", 1e6)):
+        _, loud = phase2_ends(folder, f"psrr_tone{label}.txt", vdd)
+        count = min(len(loud), len(quiet))
+        if count < skip + 20 or abs(len(loud) - len(quiet)) > 1:
+            raise RecordError(f"the runs hold {len(quiet)} and {len(loud)} phi2 ends")
+        difference = (loud - quiet)[skip:count]
+        direct, image, residual = tone_fit(ends[skip:count], difference, frequency, period)
+        # the open integrator under test: v1 = e (1 + g1 / (1 - z^-1)) for an error e at the OTA input
+        z = np.exp(1j * 2 * np.pi * frequency * period)
+        at_tone = abs(1 + gain / (1 - 1 / z))
+        at_image = abs(1 + gain / (1 + 1 / z))
+        referred = np.hypot(direct / at_tone, image / at_image)
+        figures[f"tone_{name}_db"] = 20 * np.log10(tone / max(direct, 1e-12))
+        figures[f"image_{name}_db"] = 20 * np.log10(tone / max(image, 1e-12))
+        figures[f"input_referred_{name}_db"] = 20 * np.log10(tone / max(referred, 1e-12))
+        figures[f"residual_{name}_uv"] = residual * 1e6
+    return figures
+
+
 def first_integrator_gain(netlist=NETLISTS / "yarrin_int1_sc.spice"):
     """CS1/CF1 from the unit counts of the first integrator's netlist."""
     from yarrin.coefficients import capacitor_arrays
@@ -173,7 +250,7 @@ def first_integrator_gain(netlist=NETLISTS / "yarrin_int1_sc.spice"):
     return arrays["CS1"]["P"] / arrays["CF1"]["P"]
 
 
-BENCHES = {"modulator": modulator, "settle": settle}
+BENCHES = {"modulator": modulator, "settle": settle, "offset": offset, "psrr_tran": psrr_tran}
 
 
 def main(argv=None):
@@ -186,7 +263,7 @@ def main(argv=None):
     if math.isnan(args.vdd):
         raise RecordError("the supply voltage is not given")
     extra = {}
-    if args.bench == "settle":
+    if args.bench in ("settle", "offset"):
         if math.isnan(args.vref):
             raise RecordError("the reference voltage is not given")
         extra["vref"] = args.vref

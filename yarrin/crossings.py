@@ -1,0 +1,124 @@
+"""Table of the crossing runs for doc/crossings.md, from the values that `signoff sim` leaves."""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_values(path):
+    """{(row, corner): (value, unit, netlist)} from a values.csv of signoff."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise TableError(f"{path} has no row, where, value and unit columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from None
+            found[line["row"], line["where"]] = (value, line["unit"], line.get("netlist", ""))
+    if not found:
+        raise TableError(f"{path} holds no value")
+    return found
+
+
+def read_rows(*configs):
+    """{name: (min, max, about)} of every [[spec]] in the configurations and what they include."""
+    rows = {}
+    for config in configs:
+        text = tomllib.loads(Path(config).read_text())
+        if "include" in text:
+            rows |= read_rows(ROOT / text["include"])
+        for spec in text.get("spec", []):
+            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("about", ""))
+    return rows
+
+
+def read_corners(config):
+    text = tomllib.loads(Path(config).read_text())
+    return [corner for corner in text.get("corner", [])]
+
+
+def limit_text(low, high):
+    parts = []
+    if low is not None:
+        parts.append(f"at least {low:g}")
+    if high is not None:
+        parts.append(f"at most {high:g}")
+    return ", ".join(parts)
+
+
+def holds(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def table(values, rows, corners, run):
+    names = [corner["name"] for corner in corners]
+    lines = ["# Crossings", "",
+             "The locked corners pair slow devices with low supply and worst-case passives, and fast "
+             "devices with high supply and best-case passives. The crossings below are the other "
+             "combinations that the specification's ranges allow. Each block's shortest bench was run "
+             "once at each of them, outside CI, on the schematic.", "",
+             "| Crossing | Process | VDD (V) | Temperature (C) | Passives |", "|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                     f"{corner.get('res', 'typical')} |")
+    lines += ["", f"Figures of {run}. A cell marked with an asterisk misses its row.", "",
+              "| Row | Limit | Unit | " + " | ".join(names) + " |",
+              "|---|---|---|" + "---|" * len(names)]
+    misses = []
+    for row in sorted({row for row, _ in values}):
+        if row not in rows:
+            raise TableError(f"row {row} is in no configuration")
+        low, high, _ = rows[row]
+        cells, unit = [], ""
+        for name in names:
+            if (row, name) not in values:
+                cells.append("not run")
+                continue
+            value, unit, _ = values[row, name]
+            mark = "" if holds(value, low, high) else "*"
+            if mark:
+                misses.append(f"{row} at {name} ({value:.4g} {unit})")
+            cells.append(f"{value:.4g}{mark}")
+        lines.append(f"| `{row}` | {limit_text(low, high)} | {unit} | " + " | ".join(cells) + " |")
+    lines.append("")
+    if misses:
+        lines.append("Missed at a crossing: " + "; ".join(misses) + ".")
+    else:
+        lines.append("Every row that was run holds at every crossing.")
+    return "\n".join(lines) + "\n", misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of the crossing run")
+    parser.add_argument("--config", default=str(ROOT / "crossings" / "yarrin_crossings.toml"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
+    args = parser.parse_args(argv)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "an uncommitted tree"
+    corners = [corner for corner in read_corners(args.config)]
+    text, misses = table(read_values(args.values), read_rows(args.config), corners,
+                         f"`make crossings` on commit {commit} ({date.today().isoformat()})")
+    Path(args.out).write_text("<!-- Generated by `python -m yarrin.crossings`; do not edit. -->\n" + text)
+    print(f"{args.out}: {len(misses)} misses")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
