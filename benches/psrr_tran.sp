@@ -74,6 +74,8 @@ save v(p2) v(v1p) v(v1m) v(rst)
 set names = ( quiet tone100k tone1meg )
 set amplitudes = ( 0 50m 50m )
 set tones = ( 100k 100k 1meg )
+* a variable name would swallow the dot of the file name
+set suffix = .txt
 set k = 1
 foreach name $names
   alterparam tone = $amplitudes[$k]
@@ -81,7 +83,7 @@ foreach name $names
   reset
   run
   let v1 = v(v1p) - v(v1m)
-  wrdata psrr_$name.txt v(p2) v1 v(rst)
+  wrdata psrr_$name$suffix v(p2) v1 v(rst)
   destroy
   let kk = $k + 1
   set k = $&kk
