@@ -21,22 +21,25 @@ XMSENSE sense VBP VDD VDD sg13_lv_pmos w=6u l=1u
 XMSINK sense BEN VSS VSS sg13_lv_nmos w=0.15u l=20u
 
 * NMOS cascode gate, self-cascode replica
-* XMNCA is one OTA cascode unit, and XMNCB puts the sink drain at 0.20 V (ss_cold) to 0.32 V (ff_hot).
+* XMNCA is one OTA cascode finger. XMNCB puts the fold node at 0.21 V (ss_cold) to 0.33 V
+* (ff_hot). At ss_hot_bcs and ff_lv_hot the gain peaks only 30 mV wide, around the 0.31 to 0.32 V
+* it gets there.
 XMPNC VBNC VBP VDD VDD sg13_lv_pmos w=6u l=1u
-XMNCA VBNC VBNC nx VSS sg13_lv_nmos w=4u l=2u
-XMNCB nx VBNC VSS VSS sg13_lv_nmos w=0.5u l=2u
+XMNCA VBNC VBNC nx VSS sg13_lv_nmos w=5u l=1.5u
+XMNCB nx VBNC VSS VSS sg13_lv_nmos w=0.55u l=2u
 
 * sink gate, replica of one OTA sink unit (5.2/6 um) under one cascode unit
 * 5.4 um instead of 5.2 um puts CMC within 3 mV of VBN at every corner. The OTA sinks use fingers
 * of nearly this width, since with 4 um fingers against a 2 um replica CMC sat 29 mV below VBN.
 XMPN VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u
-XMNRC VBN VBNC nr VSS sg13_lv_nmos w=4u l=2u
+XMNRC VBN VBNC nr VSS sg13_lv_nmos w=5u l=1.5u
 XMNR nr VBN VSS VSS sg13_lv_nmos w=5.4u l=6u
 
 * PMOS cascode gate, self-cascode replica
 * XMSWP cuts this branch in power-down, and VBPC then drifts low, which is harmless behind the off sources.
+* XMPCB at L = 1.2 um leaves the top sources at least 76 mV and the cascodes 63 mV of margin.
 XMSWP ptop BENB VDD VDD sg13_lv_pmos w=8u l=0.5u
-XMPCB px VBPC ptop VDD sg13_lv_pmos w=1u l=1u
+XMPCB px VBPC ptop VDD sg13_lv_pmos w=1u l=1.2u
 XMPCA VBPC VBPC px VDD sg13_lv_pmos w=6u l=0.5u
 XMNPC VBPC VBN VSS VSS sg13_lv_nmos w=5.2u l=6u
 

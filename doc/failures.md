@@ -137,3 +137,30 @@ did not ask whether the macro had woken. Now only the reset phases may report 18
 differential loop, every phi2d edge needs a decision within 20 ns, v1 must step by -2 vref CS1/CF1
 within 10%, the start-up figure needs 50 uA in the OTA, and the power-down figure needs 100 uA
 drawn while EN was high. Each withholds its figure otherwise.
+
+## First OTA margins before layout
+
+**The hot 1.08 V crossings missed the gain row.** ota1_loop read 54.1 dB at ss_hot_bcs and 54.3 dB
+at ff_lv_hot against 55 dB, though every locked corner passed. At 1.08 V and 105 °C the output
+sits at 0.54 V and the sink and cascode share it, and the kit's NMOS has gm/gds near 20 to 35
+there. The input pair now runs at gm/ID 20 at ss_hot (400 µm a side), the sinks carry 70 µA of
+input current against 40 µA of branch current instead of an even split, and the cascode replica
+puts the fold node at 0.31 to 0.32 V at those crossings, where the gain peaks. The worst crossing
+now reads 58.0 dB.
+
+**A faster OTA lost its phi1 margin.** Scaling every width and current by 1.5 took the
+integrator settling from 72 to 50 ns at ss_hot, but the phi1 margins fell to 54 and 55° at
+ss_cold_bcs, where the rsil resistor is smallest and gm 2.1 times that of ss_hot. The 2 µm NMOS
+cascodes' gate capacitance on the fold node set the second pole. OTA2 had 59° there even before
+(the locked corners showed 63.5°). The cascodes are now 1.5 µm long and the output loads 1.1 pF,
+which gives 66° for OTA1 and 69° for OTA2 at ss_cold_bcs and 57 ns of settling at ss_hot.
+
+**Degenerated sinks gave the integrator a slow tail.** An rsil resistor under each side's sinks
+(650 Ω, 80 mV) raised the gain at the hot corners by about 2 dB, but integ1_settle at ss_hot read
+87 ns with v1 short of its step by 7%. The resistor and the 6 µm sinks' gate capacitance form a
+pole near 20 MHz, and the raised fold node pushed the cascode into triode at the settled output
+of 0.41 V. The sinks are plain again, and the gain comes from the input pair and the current split.
+
+**The OTA drew more than its nominal current.** With 32 tail units and 8 units a branch the OTA
+drew 249 µA at tt against a nominal 240 µA, since the mirrored units carry 5.1 to 5.2 µA there
+rather than 5 µA. The tail now has 28 units and the OTA draws 228 µA.
