@@ -119,7 +119,8 @@ class Mos:
     """A transistor from the kit's PCell, its gate fingers strapped below its active area.
 
     Strips are the source and drain columns, counted from the left; even ones are joined
-    by a Metal2 bar near the bottom of the active area and odd ones by a bar near the top.
+    by a Metal2 bar near the bottom of the active area and odd ones by a bar near the top,
+    unless the caller asks for the other way round.
     """
 
     def __init__(self, cell, kind, w, l, ng, x, y, pickup=True):
@@ -140,14 +141,15 @@ class Mos:
         if pickup:
             cell.via("m1", self.gate[0] - 0.145, self.gate[1] - 0.105, self.gate[0] + 0.145, self.gate[1] + 0.105)
 
-    def bar(self, cell, parity, extend=(0, 0)):
+    def bar(self, cell, parity, extend=(0, 0), high=None):
         """Join the even (0) or odd (1) strips on Metal2; returns the height to connect at.
 
         A finger under 1 um has room for one via row only, so its two strips get pads that
         reach down (even) or up (odd) from the middle instead.
         """
         narrow = self.y1 - self.y0 < 1.0
-        y = snap((self.y0 + self.y1) / 2) if narrow else snap(self.y0 + 0.25) if parity == 0 else snap(self.y1 - 0.25)
+        high = parity == 1 if high is None else high
+        y = snap((self.y0 + self.y1) / 2) if narrow else snap(self.y1 - 0.25) if high else snap(self.y0 + 0.25)
         strips = self.strips[parity::2]
         for s in strips:
             cell.rect("m1", s - 0.105, y - 0.145, s + 0.105, y + 0.145)
@@ -350,6 +352,7 @@ SC_SWITCHES = [
 ]
 SC_MIRROR = {"TOPP": "TOPM", "VGM": "VGP", "BOTP": "BOTM", "INP": "INN", "OUTP": "OUTM", "DN": "DP", "DPB": "DNB"}
 SC_DEVICE_Y = -17.0
+SC_WEST = -16.0                                              # west end of the bus
 SC_LINES = {"TOPP": (-9.6, -8.6), "BOTP": (-8.0, -7.0)}     # Metal4 over the switches of each side
 SC_RUN = (-6.0, -3.5)                                        # VGM on TopMetal1 over OUTP on Metal5
 
@@ -357,7 +360,7 @@ SC_RUN = (-6.0, -3.5)                                        # VGM on TopMetal1 
 def draw_switches(sc, trunks, centre, inputs):
     lines = bus_lines(SC_BUS, -19.0)
     lines["INN"] = lines["INP"]
-    west, east = -16.0, 2 * centre + 16.0
+    west, east = SC_WEST, 2 * centre - SC_WEST
     bottom = min(y - w / 2 for y, w in lines.values()) - 1.0
     ends = {name: [west, east] for name in lines}
     ends["INP"], ends["INN"] = [west, west], [east, east]
@@ -546,20 +549,25 @@ def yarrin_cmfb():
     return cf
 
 
-# OTA: folded cascode, P side left of its axis and M side right, input pair interdigitated in the middle.
+# OTA: folded cascode, P side left of its axis and M side right. The PMOS sources and cascodes share
+# the top row, the input pair fills two rows under it, the NMOS cascodes and sinks follow below, and
+# the load capacitors sit in the top corners.
 # The sizes are those of spice/yarrin_ota.spice, one entry for each matched pair: kind, w, l, ng.
 OTA_SIZES = {
-    "TAIL": ("pmos", 96, 1, 16),        # XMTAIL
-    "IN": ("pmos", 96, 0.5, 12),        # XMINP, XMINM
+    "TAIL": ("pmos", 168, 1, 28),       # XMTAIL
+    "IN": ("pmos", 400, 0.5, 40),       # XMINP, XMINM
     "SRC": ("pmos", 48, 1, 8),          # XMSRCP, XMSRCM
     "PC": ("pmos", 48, 0.5, 8),         # XMPCP, XMPCM
-    "NC": ("nmos", 32, 2, 8),           # XMNCP, XMNCM
-    "SF": ("nmos", 41.6, 6, 8),         # XMSFP, XMSFM
-    "SC": ("nmos", 41.6, 6, 8),         # XMSCP, XMSCM
+    "NC": ("nmos", 40, 1.5, 8),         # XMNCP, XMNCM
+    "SF": ("nmos", 57.2, 6, 11),        # XMSFP, XMSFM
+    "SC": ("nmos", 57.2, 6, 11),        # XMSCP, XMSCM
 }
-OTA_LOAD = 16.3                         # XCLP, XCLM
+OTA_LOAD = 27.0                         # XCLP, XCLM
 OTA_OUT_X = 20.0                        # outputs leave the top on Metal5 at this distance from the axis
 OTA_FOLD_X = 24.0                       # fold node trunks on Metal5
+# Input pair in two-finger units, A for XMINP and B for XMINM. Each row reads ABBA from both of its
+# ends inwards and the lower row swaps A and B, so both centroids sit on the axis between the rows.
+PAIR_ROWS = ("", ".lower")
 
 
 def yarrin_ota():
@@ -570,41 +578,46 @@ def yarrin_ota():
         kind, w, l, ng = OTA_SIZES[name]
         return ng * (l + 0.38) + 0.30, w / ng
 
-    def line(net, metal, y0, y1):
-        lines[net] = [metal, snap(y0), snap(y1), float("inf"), float("-inf")]
+    def line(key, metal, y0, y1):
+        lines[key] = [metal, snap(y0), snap(y1), float("inf"), float("-inf")]
 
-    def reach(net, *xs):
-        lines[net][3] = min(lines[net][3], *xs)
-        lines[net][4] = max(lines[net][4], *xs)
+    def reach(key, *xs):
+        lines[key][3] = min(lines[key][3], *xs)
+        lines[key][4] = max(lines[key][4], *xs)
 
-    def connect(x, y, net):
-        """Metal3 from a strip's bar at height y to the net's Metal4 line, landing on the line's near edge.
+    def connect(x, y, key):
+        """Metal3 from a strip's bar at height y to a Metal4 line, landing on the line's near edge.
 
         Risers from below and drops from above then keep their vias apart on a shared line. On a
         supply line the landing also takes the tie row underneath. A strip whose riser would pass
-        too close to another net's is left to its bar; returns whether it was connected.
+        too close to another line's is left to its bar; returns whether it was connected.
         """
-        _, y0, y1, _, _ = lines[net]
+        _, y0, y1, _, _ = lines[key]
         pad = (y1 - 0.29, y1) if y > y1 else (y0, y0 + 0.29)
         low, high = min(y - 0.145, pad[0]), max(y + 0.145, pad[1])
-        if any(abs(x - other) < 0.5 and low < top and bottom < high and net != name for other, bottom, top, name in risers):
+        if any(abs(x - other) < 0.5 and low < top and bottom < high and key != name for other, bottom, top, name in risers):
             return False
-        risers.append((x, low, high, net))
+        risers.append((x, low, high, key))
         ota.via("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         ota.rect("m3", x - 0.145, low, x + 0.145, high)
-        if net.startswith(("VDD", "VSS")):
+        if key.startswith(("VDD", "VSS")):
             ota.stack("m1", "m3", x - 0.25, pad[0], x + 0.25, pad[1])
         ota.via("m3", x - 0.145, pad[0], x + 0.145, pad[1])
-        reach(net, x - 0.3, x + 0.3)
+        reach(key, x - 0.3, x + 0.3)
         return True
 
     def device(name, x, y, even, odd, kind=None, w=None, ng=None):
         base, width, l, count = OTA_SIZES[name]
         one = Mos(ota, kind or base, w or width, l, ng or count, x, y, pickup=False)
-        low, high = one.bar(ota, 0), one.bar(ota, 1)
-        for strips, bar, net in ((one.strips[0::2], low, even), (one.strips[1::2], high, odd)):
-            if not [strip for strip in strips if connect(strip, bar, net)]:
-                sys.exit(f"no strip of {name} at x = {x:g} could reach {net}")
+
+        # Each bar takes the edge towards its line where the two lines lie on opposite sides, so
+        # that no riser runs the length of a finger beside the other net's strips.
+        above = [lines[key][1] > one.y1 for key in (even, odd)]
+        highs = above if above[0] != above[1] else [False, True]
+        low, high = one.bar(ota, 0, high=highs[0]), one.bar(ota, 1, high=highs[1])
+        for strips, bar, key in ((one.strips[0::2], low, even), (one.strips[1::2], high, odd)):
+            if not [strip for strip in strips if connect(strip, bar, key)]:
+                sys.exit(f"no strip of {name} at x = {x:g} could reach {key}")
         return one
 
     def gate_line(net, devices, west, east):
@@ -614,142 +627,164 @@ def yarrin_ota():
         gates[net] = (west + 0.3, snap(y - 0.33))
 
     def mirrored(name, x, y, nets):
+        """The P half at x and the M half mirrored across the axis.
+
+        With an odd finger count a device has a source strip at one end and a drain strip at the
+        other, so the M half takes its nets the other way round to stay a mirror image.
+        """
         width = size(name)[0]
-        return [device(name, x, y, *nets[0]), device(name, -x - width, y, *nets[1])]
+        right = nets[1] if OTA_SIZES[name][3] % 2 == 0 else nets[1][::-1]
+        return [device(name, x, y, *nets[0]), device(name, -x - width, y, *right)]
 
-    # rows from the top: sources and tail, cascodes beside the input pair, NMOS cascodes, two rows of sinks
-    in_kind, in_w, in_l, in_ng = OTA_SIZES["IN"]
-    if in_ng % 4:
-        sys.exit("the input pair is laid out in two-finger units, ABBA about the axis: give it a multiple of four fingers")
-    unit = 2 * (in_l + 0.38) + 0.30
-    pitch, middle, half = unit + 1.3, 2.4, in_ng // 2
-    units = [-middle / 2 - (half - k) * pitch + 1.3 for k in range(half)] + [middle / 2 + k * pitch for k in range(half)]
-    h1 = max(size("TAIL")[1], size("SRC")[1])
-    in_top = -4.0
-    in_bottom = in_top - size("IN")[1]
-    nc_top = in_bottom - 6.8
-    nc_bottom = nc_top - size("NC")[1]
-    sf_top = nc_bottom - 4.0
-    sf_bottom = sf_top - size("SF")[1]
-    sc_top = sf_bottom - 5.0
-    sc_bottom = sc_top - size("SC")[1]
+    # lines of the input pair's rows: a tail line over each row, gate lines and fold lines under it.
+    # The lower row takes each pair of lines in the other order, to even out the coupling.
+    rows, top = [], -4.0
+    for row, suffix in enumerate(PAIR_ROWS):
+        bottom = top - size("IN")[1]
+        first, second = ("P", "M") if row % 2 == 0 else ("M", "P")
+        line("tail" + suffix, "m4", top + 0.2, top + 1.0)
+        line("IN" + first + suffix, "m2", bottom - 1.15, bottom - 0.85)
+        line("IN" + second + suffix, "m2", bottom - 2.05, bottom - 1.75)
+        line("fold" + first.lower() + suffix, "m4", bottom - 3.6, bottom - 2.8)
+        line("fold" + second.lower() + suffix, "m4", bottom - 5.0, bottom - 4.2)
+        rows.append((top, bottom))
+        top = bottom - 7.4
 
-    line("VDD", "m4", h1 + 2.6, h1 + 3.4)
-    line("srcp", "m4", -2.6, -1.8)
-    line("srcm", "m4", -2.6, -1.8)
-    line("tail", "m4", -3.8, -3.0)
-    line("INP", "m2", in_bottom - 1.15, in_bottom - 0.85)
-    line("INM", "m2", in_bottom - 1.75, in_bottom - 1.45)
-    line("VBPC", "m2", in_bottom - 2.35, in_bottom - 2.05)
-    for net, top in (("foldp", in_bottom - 2.8), ("foldm", in_bottom - 4.0), ("OUTP", in_bottom - 5.2), ("OUTM", in_bottom - 5.2)):
-        line(net, "m4", top - 0.8, top)
-    line("foldp1", "m4", nc_bottom - 2.2, nc_bottom - 1.4)
-    line("foldm1", "m4", nc_bottom - 3.4, nc_bottom - 2.6)
-    line("VSS1", "m4", sf_bottom - 2.1, sf_bottom - 1.3)
-    line("foldp2", "m4", sf_bottom - 3.3, sf_bottom - 2.5)
-    line("foldm2", "m4", sf_bottom - 4.5, sf_bottom - 3.7)
-    line("VSS2", "m4", sc_bottom - 2.1, sc_bottom - 1.3)
-
+    # top row: tail, then the sources and cascodes of each side, all on the VDD well
+    h1 = size("TAIL")[1]
+    if size("SRC")[1] != h1 or size("PC")[1] != h1:
+        sys.exit("the top row needs one finger width for the tail, sources and cascodes")
     tail_width = size("TAIL")[0]
     source_x = -tail_width / 2 - 2.0 - size("SRC")[0]
+    cascode_x = source_x - 1.6 - size("PC")[0]
+    line("VDD", "m4", h1 + 2.6, h1 + 3.4)
+    for net in ("OUTP.top", "OUTM.top"):
+        line(net, "m4", h1 + 1.0, h1 + 1.8)
+    for net in ("srcp", "srcm"):
+        line(net, "m4", -2.6, -1.8)
+    line("VBPC", "m2", -1.45, -1.15)
+
     first = [device("TAIL", -tail_width / 2, 0.0, "VDD", "tail")]
     first += mirrored("SRC", source_x, 0.0, (("VDD", "srcp"), ("VDD", "srcm")))
-    edge = source_x - 0.4
-    gate_line("VBP", first, edge, -edge)
-
-    pair = []
-    for k, x in enumerate(units):
-        side = "ABBA"[k % 4] if k < half else "ABBA"[(2 * half - 1 - k) % 4]
-        one = device("IN", x, in_bottom, "tail", "foldm" if side == "A" else "foldp", w=2 * in_w / in_ng, ng=2)
-        target = "INP" if side == "A" else "INM"
-        ota.rect("m1", one.gate[0] - 0.1, lines[target][1], one.gate[0] + 0.1, one.gate[1])
-        ota.via("m1", one.gate[0] - 0.145, lines[target][1], one.gate[0] + 0.145, lines[target][2])
-        reach(target, one.gate[0] - 0.3, one.gate[0] + 0.3)
-        pair.append(one)
-    taps = [units[0] - 1.0, 0.0, 1.0 - units[0]]
-    for x in taps:
-        ota.tap("n", x - 0.3, in_bottom, x + 0.3, in_top)
-        ota.rect("m1", x - 0.27, in_top - 0.1, x + 0.27, -3.0)
-        ota.stack("m1", "m4", x - 0.3, -3.8, x + 0.3, -3.0)
-        reach("tail", x - 0.3, x + 0.3)
-    well = (taps[0] - 0.54, taps[-1] + 0.54)
-    ota.rect("nwell", well[0], in_bottom - 0.8, well[1], in_top + 0.31)
-
-    cascode_x = well[0] - 2.21 - size("PC")[0]
-    cascodes = mirrored("PC", cascode_x, in_bottom, (("srcp", "OUTP"), ("srcm", "OUTM")))
-    for one in cascodes:
-        ota.rect("m1", one.gate[0] - 0.1, lines["VBPC"][1], one.gate[0] + 0.1, one.gate[1])
-        ota.via("m1", one.gate[0] - 0.145, lines["VBPC"][1], one.gate[0] + 0.145, lines["VBPC"][2])
-        reach("VBPC", one.gate[0] - 0.3, one.gate[0] + 0.3)
-    outer = [cascode_x - 1.0, -cascode_x + 1.3]
-    for x in outer:
-        ota.tap("n", x - 0.3, in_bottom, x + 0.3, in_bottom + size("PC")[1])
-
-    # wells: VDD over the top row and down both sides, the input pair's own well on the tail node
-    ota.rect("nwell", edge - 0.3, -0.8, -edge + 0.3, h1 + 3.45)
-    for x0, x1 in ((outer[0] - 0.54, cascode_x + size("PC")[0] + 0.31), (-cascode_x - size("PC")[0] - 0.31, outer[1] + 0.54)):
-        ota.rect("nwell", x0, in_bottom - 0.8, x1, -0.5)
+    gate_line("VBP", first, source_x - 0.4, 0.4 - source_x)
+    for one in mirrored("PC", cascode_x, 0.0, (("srcp", "OUTP.top"), ("srcm", "OUTM.top"))):
+        x, y = one.gate
+        ota.via("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        ota.rect("m2", x - 0.145, lines["VBPC"][1], x + 0.145, y)
+        reach("VBPC", x - 0.145, x + 0.145)
+    edge = cascode_x - 0.4
+    ota.rect("nwell", edge - 0.3, -0.8, 0.3 - edge, h1 + 3.45)
     ota.tap("n", edge, h1 + 2.55, -edge, h1 + 3.15)
     reach("VDD", edge, -edge)
 
-    nc = mirrored("NC", -0.6 - size("NC")[0], nc_bottom, (("foldp", "OUTP"), ("foldm", "OUTM")))
+    # input pair
+    in_kind, in_w, in_l, in_ng = OTA_SIZES["IN"]
+    if in_ng % 8:
+        sys.exit("the input pair is laid out in two rows of two-finger units, ABBA from each end: give it a multiple of eight fingers")
+    unit = 2 * (in_l + 0.38) + 0.30
+    pitch, middle, half = unit + 1.3, 2.4, in_ng // 4
+    units = [-middle / 2 - (half - k) * pitch + 1.3 for k in range(half)] + [middle / 2 + k * pitch for k in range(half)]
+    taps = [units[0] - 1.0, 0.0, 1.0 - units[0]]
+    pair = []
+    for row, (suffix, (top, bottom)) in enumerate(zip(PAIR_ROWS, rows)):
+        for k, x in enumerate(units):
+            side = "ABBA"[min(k, 2 * half - 1 - k) % 4]
+            if row % 2:
+                side = "B" if side == "A" else "A"
+            drain, target = ("foldm", "INP") if side == "A" else ("foldp", "INM")
+            one = device("IN", x, bottom, "tail" + suffix, drain + suffix, w=2 * in_w / in_ng, ng=2)
+            target += suffix
+            ota.rect("m1", one.gate[0] - 0.1, lines[target][1], one.gate[0] + 0.1, one.gate[1])
+            ota.via("m1", one.gate[0] - 0.145, lines[target][1], one.gate[0] + 0.145, lines[target][2])
+            reach(target, one.gate[0] - 0.3, one.gate[0] + 0.3)
+            pair.append(one)
+        for x in taps:
+            ota.tap("n", x - 0.3, bottom, x + 0.3, top)
+            ota.rect("m1", x - 0.27, top - 0.1, x + 0.27, top + 1.0)
+            ota.stack("m1", "m4", x - 0.3, top + 0.2, x + 0.3, top + 1.0)
+            reach("tail" + suffix, x - 0.3, x + 0.3)
+    for x in taps:
+        ota.rect("m3", x - 0.25, lines["tail" + PAIR_ROWS[-1]][1], x + 0.25, lines["tail"][2])
+    ota.rect("nwell", taps[0] - 0.54, rows[-1][1] - 0.8, taps[-1] + 0.54, rows[0][0] + 0.31)
+
+    # NMOS cascodes with the output lines under them, then the sinks in two rows. Lines of the
+    # two sides share a height wherever each stays on its own side.
+    nc_bottom = rows[-1][1] - 5.8 - size("NC")[1]
+    sf_bottom = nc_bottom - 4.0 - size("SF")[1]
+    sc_bottom = sf_bottom - 3.9 - size("SC")[1]
+    for net in ("OUTP", "OUTM"):
+        line(net, "m4", nc_bottom - 2.2, nc_bottom - 1.4)
+    for net in ("foldp1", "foldm1"):
+        line(net, "m4", nc_bottom - 3.4, nc_bottom - 2.6)
+    line("VSS1", "m4", sf_bottom - 2.1, sf_bottom - 1.3)
+    for net in ("foldp2", "foldm2"):
+        line(net, "m4", sf_bottom - 3.3, sf_bottom - 2.5)
+    line("VSS2", "m4", sc_bottom - 2.1, sc_bottom - 1.3)
+    nc = mirrored("NC", -0.6 - size("NC")[0], nc_bottom, (("foldp.lower", "OUTP"), ("foldm.lower", "OUTM")))
     sf = mirrored("SF", -0.6 - size("SF")[0], sf_bottom, (("VSS1", "foldp1"), ("VSS1", "foldm1")))
     sc = mirrored("SC", -0.6 - size("SC")[0], sc_bottom, (("VSS2", "foldp2"), ("VSS2", "foldm2")))
-    cap_x = cascode_x - 1.6 - 3.0 - OTA_LOAD
-    west = min(-0.6 - size("SF")[0], -0.6 - size("SC")[0], cap_x - 0.6) - 1.0
+
+    # load capacitors in the top corners, top plates reached from the cascodes' output lines
+    cap_top = h1 + 4.0
+    cap_x = edge - 3.8 - OTA_LOAD
+    west = min(-0.6 - size("SF")[0], cap_x - 0.6) - 1.0
     for net, row in (("VBNC", nc), ("VBN", sf), ("CMC", sc)):
         gate_line(net, row, west, -west)
     for net in ("VSS1", "VSS2"):
         ota.tap("p", west, lines[net][2] - 0.55, -west, lines[net][2] + 0.05)
         reach(net, west, -west)
-
-    # fold nodes: Metal5 trunks join the input pair, cascode and sink lines of each side
-    for side, (upper, middle_net, lower) in ((-1, ("foldp", "foldp1", "foldp2")), (1, ("foldm", "foldm1", "foldm2"))):
-        x = side * OTA_FOLD_X
-        for net in (upper, middle_net, lower):
-            reach(net, x - 0.5, x + 0.5)
-            ota.via("m4", x - 0.5, lines[net][1], x + 0.5, lines[net][2])
-        ota.rect("m5", x - 0.5, lines[lower][1], x + 0.5, lines[upper][2])
-
-    # load capacitors beside the top rows: top plate on the output, bottom plate on VSS
-    top_edge = h1 + 4.5
     for side, net in ((-1, "OUTP"), (1, "OUTM")):
         left = cap_x if side < 0 else -cap_x - OTA_LOAD
-        ota.place(variant("cmim", w=f"{OTA_LOAD:g}u", l=f"{OTA_LOAD:g}u"), left, in_bottom)
-        caps.append((left, in_bottom))
-        centre = left + OTA_LOAD / 2
-        reach(net, centre - 0.82, centre + 0.82)
-        ota.stack("m4", "tm1", centre - 0.82, lines[net][1] - 0.5, centre + 0.82, lines[net][2] + 0.5)
-        ota.rect("tm1", centre - 0.82, lines[net][1] - 0.5, centre + 0.82, in_bottom + 3.0)
+        ota.place(variant("cmim", w=f"{OTA_LOAD:g}u", l=f"{OTA_LOAD:g}u"), left, cap_top - OTA_LOAD)
+        caps.append((left, cap_top - OTA_LOAD))
+        key, x = net + ".top", side * (1.3 - edge)
+        reach(key, x - 0.82, x + 0.82)
+        ota.stack("m4", "tm1", x - 0.82, lines[key][1] - 0.5, x + 0.82, lines[key][2] + 0.5)
+        plate = left + OTA_LOAD - 3.0 if side < 0 else left + 3.0
+        ota.rect("tm1", min(x, plate), lines[key][1] - 0.5, max(x, plate), lines[key][2] + 0.5)
         trunk = (left - 0.6, left + 1.4) if side < 0 else (left + OTA_LOAD - 1.4, left + OTA_LOAD + 0.6)
-        ota.rect("m5", trunk[0], lines["VSS2"][1], trunk[1], in_bottom)
+        ota.rect("m5", trunk[0], lines["VSS2"][1], trunk[1], cap_top - OTA_LOAD)
         for vss in ("VSS1", "VSS2"):
             reach(vss, *trunk)
             ota.via("m4", trunk[0], lines[vss][1], trunk[1], lines[vss][2])
 
-        # output up to the top edge on Metal5
+    # fold nodes: Metal5 trunks join the pair, cascode and sink lines of each side
+    for side, keys in ((-1, ("foldp", "foldp.lower", "foldp1", "foldp2")), (1, ("foldm", "foldm.lower", "foldm1", "foldm2"))):
+        x = side * OTA_FOLD_X
+        for key in keys:
+            reach(key, x - 0.5, x + 0.5)
+            ota.via("m4", x - 0.5, lines[key][1], x + 0.5, lines[key][2])
+        ota.rect("m5", x - 0.5, lines[keys[-1]][1], x + 0.5, lines[keys[0]][2])
+
+    # outputs: Metal5 from both output lines up to the top edge
+    top_edge = cap_top + 1.0
+    for side, net in ((-1, "OUTP"), (1, "OUTM")):
         x = side * OTA_OUT_X
-        ota.via("m4", x - 1.0, lines[net][1], x + 1.0, lines[net][2])
+        for key in (net, net + ".top"):
+            ota.via("m4", x - 1.0, lines[key][1], x + 1.0, lines[key][2])
+            reach(key, x - 1.0, x + 1.0)
         ota.rect("m5", x - 1.0, lines[net][1], x + 1.0, top_edge)
-        reach(net, x - 1.0, x + 1.0)
         ota.label(net, "m5", x, top_edge - 0.5)
 
-    # inputs down from the top edge on TopMetal1, landing between the drain risers of the pair
-    drains = sorted(one.strips[1] for one in pair)
+    # inputs down from the top edge on TopMetal1 to the gate lines of both rows, between drain risers
+    drains = sorted({one.strips[1] for one in pair})
     gaps = [(a + b) / 2 for a, b in zip(drains, drains[1:])]
     inputs = {}
     for side, net in ((-1, "INM"), (1, "INP")):
         x = min((g for g in gaps if g * side > 0), key=lambda g: abs(abs(g) - 8.0))
-        y = sum(lines[net][1:3]) / 2
-        ota.stack("m2", "m5", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
-        ota.stack("m5", "tm1", x - 0.82, y - 0.63, x + 0.82, y + 0.63)
-        ota.rect("tm1", x - 1.25, y - 0.63, x + 1.25, top_edge)
+        for key in (net + suffix for suffix in PAIR_ROWS):
+            y = sum(lines[key][1:3]) / 2
+            ota.stack("m2", "m5", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+            ota.stack("m5", "tm1", x - 0.82, y - 0.63, x + 0.82, y + 0.63)
+            reach(key, x - 0.3, x + 0.3)
+        ota.rect("tm1", x - 1.25, sum(lines[net + PAIR_ROWS[-1]][1:3]) / 2 - 0.63, x + 1.25, top_edge)
         ota.label(net, "tm1", x, top_edge - 0.5)
-        reach(net, x - 0.3, x + 0.3)
         inputs[net] = x
 
     # lines, and labels for the supplies and the cascode bias
-    for net, (metal, y0, y1, x0, x1) in lines.items():
+    for key, (metal, y0, y1, x0, x1) in lines.items():
+        if x0 > x1:
+            sys.exit(f"nothing reaches the line {key}")
         ota.rect(metal, x0, y0, x1, y1)
     ota.label("VDD", "m4", lines["VDD"][3] + 0.3, sum(lines["VDD"][1:3]) / 2)
     ota.label("VSS", "m4", lines["VSS2"][3] + 0.3, sum(lines["VSS2"][1:3]) / 2)
@@ -761,7 +796,8 @@ def yarrin_ota():
 
 # Parent: the OTA under the array's summing-node and output drops, the CMFB under the OTA
 
-PARENT_LINKS = ["P1", "P1B", "P2", "P2B", "VDD", "VSS", "VBN", "CMC"]   # west of the OTA, down to the CMFB
+PARENT_LINKS = ["P1", "P1B", "P2", "P2B", "VDD", "VSS", "VBN", "CMC"]   # west of the bus, down to the CMFB
+LINK_X = SC_WEST - 1.0
 PARENT_PORTS = {"V1P": "OUTP", "V1M": "OUTM"}
 
 
@@ -797,10 +833,11 @@ def yarrin_int1(sc, ota, cmfb):
 
     # clocks and supplies from the array's bus, and the OTA's CMFB nets, down to the CMFB's bus
     for k, net in enumerate(PARENT_LINKS):
-        x = 17.0 + 0.8 * k
+        x = LINK_X - 0.8 * k
         bottom = cmfb_y + cmfb.lines[net][0]
         if net in sc.lines:
-            start = sc.lines[net][0]
+            start, width = sc.lines[net]
+            top.rect("m3", x - 0.145, start - width / 2, SC_WEST, start + width / 2)
             top.via("m2", x - 0.145, start - 0.145, x + 0.145, start + 0.145)
         else:
             start = ota_y + ota.gates[net][1]

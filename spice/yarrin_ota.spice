@@ -46,12 +46,4 @@ XMSCM foldm CMC VSS VSS sg13_lv_nmos w=57.2u l=6u ng=11
 XCLP OUTP VSS cap_cmim w=27u l=27u
 XCLM OUTM VSS cap_cmim w=27u l=27u
 
-* wire loads (estimates)
-XWFP foldp VSS cparasitic c=25f
-XWFM foldm VSS cparasitic c=25f
-XWSP srcp VSS cparasitic c=10f
-XWSM srcm VSS cparasitic c=10f
-XWT tail VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=20f
-XWOM OUTM VSS cparasitic c=20f
 .ends
