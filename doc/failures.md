@@ -164,3 +164,28 @@ of 0.41 V. The sinks are plain again, and the gain comes from the input pair and
 **The OTA drew more than its nominal current.** With 32 tail units and 8 units a branch the OTA
 drew 249 µA at tt against a nominal 240 µA, since the mirrored units carry 5.1 to 5.2 µA there
 rather than 5 µA. The tail now has 28 units and the OTA draws 228 µA.
+
+## First integrator layout
+
+**The first draw of the resized OTA put 131 and 149 fF of wiring on the fold nodes.** Every
+Metal2 bar sat at its default edge of the device, so most source and drain risers ran the whole
+finger length on Metal3 beside the other net's strips, and in the input pair that coupled each
+fold node to the tail. Each bar now takes the edge towards its own line where a device's two lines
+lie on opposite sides, and the output lines moved under the NMOS cascodes for the same reason. The
+extraction (`signoff run signoff/yarrin_int1.toml --only drc,lvs,pex`) now reads 98 and 100 fF.
+
+**Thinner fold lines broke the Via3 spacing.** At 0.6 µm wide, a fold line reached from above at
+one edge and from below at the other put two Via3 pads 0.02 µm apart where a pair drain and an NMOS
+cascode source met at nearly the same x (M3.b and V3.b). The lines stay 0.8 µm wide.
+
+**The fold nodes were loaded unevenly.** foldm had 34 fF to the tail against 25 fF on foldp,
+because the upper pair row's foldm line ran 0.4 µm from the lower row's tail line. The lower row
+now takes each pair of lines in the other order and sits 1 µm lower, which leaves 28 and 25 fF.
+
+**The loop and rejection benches stop on the extracted OTA.** ota1_loop, ota2_loop and ota1_psrr
+check saturation through device probes such as `@n.xota.xminp.nsg13_lv_pmos[vds]`. The extraction
+has one device per finger under new names, so ngspice reports 'no such device' and signoff voids
+the runs (ota1_loop and ota2_loop at ss_cold, ota1_psrr at tt). The rest of each run completed. A
+copy of each deck with the probes pointed at one extracted finger of every device ran without
+errors, passed the saturation check and printed the same figures. The benches need a saturation
+check that does not rest on device names before their rows can pass on the layout.
