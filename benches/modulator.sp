@@ -69,11 +69,12 @@ Cvalid valid 0 50f
 * ngspice drops trtol to 1 for the whole circuit when it holds XSPICE devices, which nearly doubles
 * the run. The bridges and the sequencer need no tighter steps than the transistors.
 set xtrtol=10
-save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
+save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @n.xdut.xbias.xm1.nsg13_lv_pmos[ids]
 run
 let idd = -i(vdd)
-let itail = -@n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
-wrdata modulator.txt v(clk) v(en) v(valid) v(dout) idd v(xdut.p2d) v(xdut.done) v(xdut.rst) itail
+* The bias unit stands for the OTA tails, whose devices are renumbered once the OTA is extracted.
+let ibias = -@n.xdut.xbias.xm1.nsg13_lv_pmos[ids]
+wrdata modulator.txt v(clk) v(en) v(valid) v(dout) idd v(xdut.p2d) v(xdut.done) v(xdut.rst) ibias
 echo "simulated = 1"
 .endc
 .end

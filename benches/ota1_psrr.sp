@@ -100,9 +100,7 @@ Lservo srv1 cmc 1T
 .control
 let ok = 1
 * device suffixes, since a variable name would swallow a dot
-set pvds = ".nsg13_lv_pmos[vds]"
 set pvdss = ".nsg13_lv_pmos[vdss]"
-set nvds = ".nsg13_lv_nmos[vds]"
 set nvdss = ".nsg13_lv_nmos[vdss]"
 
 * phi1 and phi2; reset shorts the outputs
@@ -119,23 +117,26 @@ foreach phase $phases
 
   * operating point
   * Every OTA device saturated, output common mode at VCM, and CMC - VBN inside 20 mV, since that
-  * is the output common-mode error which the clocked CMFB leaves.
+  * is the output common-mode error which the clocked CMFB leaves. The OTA's devices are renumbered
+  * once it is extracted, so each one's drain-source voltage is read from its nodes and held
+  * against the saturation voltage of its replica in the bias, which runs at the same current
+  * density. The input pair has none and is held against the tail unit's, which is larger.
   op
   let ocm = (v(outp)+v(outm))/2 - v(vcm)
   let cmerr = v(cmc) - v(vbn)
   let worst = 1
-  foreach dev xmtail xminp xminm xmsrcp xmsrcm xmpcp xmpcm
-    let m = abs(@n.xota.$dev$pvds) - abs(@n.xota.$dev$pvdss)
-    if m < worst
-      let worst = m
-    end
-  end
-  foreach dev xmncp xmncm xmsfp xmsfm xmscp xmscm
-    let m = @n.xota.$dev$nvds - @n.xota.$dev$nvdss
-    if m < worst
-      let worst = m
-    end
-  end
+  let m = v(vdd) - v(xota.tail) - @n.xbias.xm1$pvdss
+  let worst = min(worst, m)
+  let m = v(xota.tail) - max(v(xota.foldp), v(xota.foldm)) - @n.xbias.xm1$pvdss
+  let worst = min(worst, m)
+  let m = v(vdd) - max(v(xota.srcp), v(xota.srcm)) - @n.xbias.xm1$pvdss
+  let worst = min(worst, m)
+  let m = min(v(xota.srcp) - v(outp), v(xota.srcm) - v(outm)) - @n.xbias.xmpca$pvdss
+  let worst = min(worst, m)
+  let m = min(v(outp) - v(xota.foldp), v(outm) - v(xota.foldm)) - @n.xbias.xmnca$nvdss
+  let worst = min(worst, m)
+  let m = min(v(xota.foldp), v(xota.foldm)) - @n.xbias.xmnpc$nvdss
+  let worst = min(worst, m)
   echo op_$phase: output_cm_error_v = $&ocm cmc_minus_vbn_v = $&cmerr vcmi_v = $&v(vcmi) worst_vds_margin_v = $&worst
   if abs(ocm) > 0.02 or abs(cmerr) > 0.02 or worst < 0
     echo op_$phase: out of range

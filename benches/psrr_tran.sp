@@ -17,10 +17,14 @@ First integrator supply rejection in transient: fixed alternating DAC pattern, s
 * 100 cycles after the release: two periods of the 100 kHz tone, ten of the 1 MHz one
 .param tstop={trel + 101*period}
 .param tone=0 ftone=100k
+* share of the tone on the analog blocks and on the clock, DAC and line drivers
+.param analog=1 drivers=1
 
-* Supply with the tone in series, from the release on
+* Supplies with the tone in series, from the release on
+* The two share one source and differ only in the tone, so that its path can be told apart.
 Vdd vdd_dc 0 pwl(0 0 {tramp} {vdd})
-Vtone vdd vdd_dc sin(0 {tone} {ftone} {trel})
+Vtone vdd vdd_dc sin(0 {tone*analog} {ftone} {trel})
+Vtoned vddd vdd_dc sin(0 {tone*drivers} {ftone} {trel})
 Vcm vcm_s 0 {vdd/2}
 Rcm vcm_s vcm 100
 Ccm vcm 0 10n
@@ -46,7 +50,7 @@ Vrst rst_s 0 pwl(0 0 {tramp} {vdd} {trel} {vdd} {trel + 0.5n} 0)
 Rrst rst_s rsti 50
 Ven en 0 0
 Vvalid validi 0 0
-XBUF vdd 0 clk en clki eni beni ben benb rsti rst rstb dout dout_pad validi valid yarrin_buf
+XBUF vddd 0 clk en clki eni beni ben benb rsti rst rstb dout dout_pad validi valid yarrin_buf
 Cdout dout_pad 0 50f
 Cvalid valid 0 50f
 
@@ -59,8 +63,8 @@ Vdone done_s 0 pwl(0 0 {tramp} {vdd})
 Rdone done_s done 50
 
 XBIAS vdd 0 ben benb vbp vbpc vbnc vbn vcmi yarrin_bias
-XCLK vdd 0 clki ben p1 p1b p1d p1db p2 p2b p2d p2db lat yarrin_clkgen
-XDAC vdd 0 q qb done p2d dp dpb dn dnb yarrin_dac
+XCLK vddd 0 clki ben p1 p1b p1d p1db p2 p2b p2d p2db lat yarrin_clkgen
+XDAC vddd 0 q qb done p2d dp dpb dn dnb yarrin_dac
 XINT1 vdd 0 inp inn refp refn vcm vcmi vbp vbpc vbnc vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v1p v1m yarrin_int1
 XINT2 vdd 0 inp inn v1p v1m refp refn vcm vcmi vbp vbpc vbnc vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v2p v2m yarrin_int2
 XCOMP vdd 0 v1p v1m v2p v2m vcm p2 p2b lat dout decp decm decided yarrin_comp

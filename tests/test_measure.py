@@ -130,8 +130,8 @@ def _modulator_record(path, skip_decision=None):
     if skip_decision is not None:
         done = np.where(np.abs(t - skip_decision) < 50e-9, 0.0, done)
     idd = np.full_like(t, 400e-6)
-    itail = np.full_like(t, 80e-6)
-    columns = [clk, en, valid, dout, idd, p2d, done, rst, itail]
+    ibias = np.full_like(t, 5e-6)
+    columns = [clk, en, valid, dout, idd, p2d, done, rst, ibias]
     np.savetxt(path / "modulator.txt", np.column_stack([c for v in columns for c in (t, v)]))
     return period
 

@@ -78,7 +78,7 @@ def settle_time(t, v, start, stop, fraction):
 
 def modulator(folder, vdd, settle_cycles=56, cycles=200):
     data = read_wrdata(folder / "modulator.txt",
-                       ["clk", "en", "valid", "dout", "idd", "p2d", "done", "rst", "itail"])
+                       ["clk", "en", "valid", "dout", "idd", "p2d", "done", "rst", "ibias"])
     t, clk = data["clk"]
     half = vdd / 2
     rising = crossings(t, clk, half, +1)
@@ -129,11 +129,11 @@ def modulator(folder, vdd, settle_cycles=56, cycles=200):
         raise RecordError("the integrators were never released")
     figures["release_us"] = (rst_fall[0] - en_rise[0]) * 1e6
 
-    # first OTA's tail current at the release, against its value while converting
-    tt, itail = data["itail"]
-    figures["bias_release_ua"] = float(abs(np.interp(rst_fall[0], tt, itail)) * 1e6)
-    window = (tt >= start) & (tt <= stop)
-    figures["bias_converting_ua"] = float(abs(np.mean(itail[window])) * 1e6)
+    # bias unit current at the release, against its value while converting
+    tb, ibias = data["ibias"]
+    figures["bias_release_ua"] = float(abs(np.interp(rst_fall[0], tb, ibias)) * 1e6)
+    window = (tb >= start) & (tb <= stop)
+    figures["bias_converting_ua"] = float(abs(np.mean(ibias[window])) * 1e6)
     return figures
 
 

@@ -164,3 +164,25 @@ of 0.41 V. The sinks are plain again, and the gain comes from the input pair and
 **The OTA drew more than its nominal current.** With 32 tail units and 8 units a branch the OTA
 drew 249 µA at tt against a nominal 240 µA, since the mirrored units carry 5.1 to 5.2 µA there
 rather than 5 µA. The tail now has 28 units and the OTA draws 228 µA.
+
+## Bench run time
+
+**The power-down bench spent two thirds of its run factoring.** At ss_cold it ran for 724 s
+(917 s in a CI run), of which ngspice's default sparse solver took 472 s to factor a matrix that
+the two macro copies and the sequencer's cells fill in badly. With KLU the same run read the same
+current (4.59 nA) in 333 s on a loaded machine and 219 s on a quieter one. A 5 ns step limit, tried
+next, stopped the run in the supply ramp with a time step too small, so the step stays at 1 ns.
+
+**The modulator bench stopped whenever two speed-ups were combined.** Short runs of 60 cycles at
+ss_cold took 127 s at reltol 1e-3, a 1 ns step and trtol 7. Trapezoidal integration took 71 s but
+stopped at tt with a time step too small near the release, and gear with reltol 2e-3, a 5 ns step
+limit and xtrtol=12 stopped at tt at 4.5 µs. Each of those changes alone ran through. The bench
+now runs gear at reltol 2e-3 with a 5 ns step limit, KLU and xtrtol=10, 66 s for the short run
+and 346 s for the whole run at ss_cold with five other simulations on the machine (597 s with the
+old settings under a similar load). Against reltol 1e-4 and trtol 1 at tt it reads the same mean
+to one bit and power, wake-up and DOUT timing within 0.1%. The device evaluations of the PSP
+models take nine tenths of the time, and the plan's 5 minutes is not reached under load.
+
+**The transient rejection bench wrote one file for three runs.** `wrdata psrr_$name.txt` took
+`name.txt` as the variable's name, so every run wrote a file called `psrr_` over the last one. The
+file name is now built from a suffix variable, as the loop benches already do for vector names.
