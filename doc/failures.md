@@ -165,6 +165,28 @@ of 0.41 V. The sinks are plain again, and the gain comes from the input pair and
 drew 249 µA at tt against a nominal 240 µA, since the mirrored units carry 5.1 to 5.2 µA there
 rather than 5 µA. The tail now has 28 units and the OTA draws 228 µA.
 
+## Bench run time
+
+**The power-down bench spent two thirds of its run factoring.** At ss_cold it ran for 724 s
+(917 s in a CI run), of which ngspice's default sparse solver took 472 s to factor a matrix that
+the two macro copies and the sequencer's cells fill in badly. With KLU the same run read the same
+current (4.59 nA) in 333 s on a loaded machine and 219 s on a quieter one. A 5 ns step limit, tried
+next, stopped the run in the supply ramp with a time step too small, so the step stays at 1 ns.
+
+**The modulator bench stopped whenever two speed-ups were combined.** Short runs of 60 cycles at
+ss_cold took 127 s at reltol 1e-3, a 1 ns step and trtol 7. Trapezoidal integration took 71 s but
+stopped at tt with a time step too small near the release, and gear with reltol 2e-3, a 5 ns step
+limit and xtrtol=12 stopped at tt at 4.5 µs. Each of those changes alone ran through. The bench
+now runs gear at reltol 2e-3 with a 5 ns step limit, KLU and xtrtol=10, 66 s for the short run
+and 346 s for the whole run at ss_cold with five other simulations on the machine (597 s with the
+old settings under a similar load). Against reltol 1e-4 and trtol 1 at tt it reads the same mean
+to one bit and power, wake-up and DOUT timing within 0.1%. The device evaluations of the PSP
+models take nine tenths of the time, and the plan's 5 minutes is not reached under load.
+
+**The transient rejection bench wrote one file for three runs.** `wrdata psrr_$name.txt` took
+`name.txt` as the variable's name, so every run wrote a file called `psrr_` over the last one. The
+file name is now built from a suffix variable, as the loop benches already do for vector names.
+
 ## First integrator layout
 
 **The first draw of the resized OTA put 131 and 149 fF of wiring on the fold nodes.** Every
@@ -182,10 +204,3 @@ cascode source met at nearly the same x (M3.b and V3.b). The lines stay 0.8 µm 
 because the upper pair row's foldm line ran 0.4 µm from the lower row's tail line. The lower row
 now takes each pair of lines in the other order and sits 1 µm lower, which leaves 28 and 25 fF.
 
-**The loop and rejection benches stop on the extracted OTA.** ota1_loop, ota2_loop and ota1_psrr
-check saturation through device probes such as `@n.xota.xminp.nsg13_lv_pmos[vds]`. The extraction
-has one device per finger under new names, so ngspice reports 'no such device' and signoff voids
-the runs (ota1_loop and ota2_loop at ss_cold, ota1_psrr at tt). The rest of each run completed. A
-copy of each deck with the probes pointed at one extracted finger of every device ran without
-errors, passed the saturation check and printed the same figures. The benches need a saturation
-check that does not rest on device names before their rows can pass on the layout.
