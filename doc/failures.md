@@ -203,4 +203,3 @@ cascode source met at nearly the same x (M3.b and V3.b). The lines stay 0.8 µm 
 **The fold nodes were loaded unevenly.** foldm had 34 fF to the tail against 25 fF on foldp,
 because the upper pair row's foldm line ran 0.4 µm from the lower row's tail line. The lower row
 now takes each pair of lines in the other order and sits 1 µm lower, which leaves 28 and 25 fF.
-
