@@ -89,9 +89,14 @@ Rscm vgm vcmi 130k
 * CMC is servoed to put the output common mode at VCM through 1 TH, which is open from 1 Hz up. Its
 * resistor is only 1 Mohm, because at ff_hot the gate leakage of the CMC sinks dropped 0.3 V across
 * 1 Gohm and lost the operating point.
-Bshp shp 0 V=v(outp)-v(vcm)+v(vcmi)
+* The paths also set the differential output to the state in vstate: in the running loop v1 sits
+* away from zero, and the rejection falls as it does (59.7 dB at 135 mV against 71.5 dB at zero,
+* at tt). The transient cross-check with a fixed DAC pattern, whose v1 steps between zero and
+* 135 mV, read the tone 66 dB down, which the balanced output alone did not show.
+Vstate vstate 0 0
+Bshp shp 0 V=v(outp)-v(vcm)-v(vstate)/2+v(vcmi)
 Rdcp shp vgm 59k
-Bshm shm 0 V=v(outm)-v(vcm)+v(vcmi)
+Bshm shm 0 V=v(outm)-v(vcm)+v(vstate)/2+v(vcmi)
 Rdcm shm vgp 59k
 Bservo srv 0 V=v(vbn)+0.3*tanh(100*((v(outp)+v(outm))/2-v(vcm))/0.3)
 Rservo srv srv1 1Meg
@@ -108,12 +113,19 @@ set phases = ( phi1 phi2 )
 set sel1 = ( 1 0 )
 set sel2 = ( 0 1 )
 set seld = ( 0 1 )
+* differential output states: zero and one DAC step of the first integrator either way
+set states = ( 0 -0.135 0.135 )
 set k = 1
 foreach phase $phases
   alter vsel1 dc = $sel1[$k]
   alter vsel2 dc = $sel2[$k]
   alter vseld dc = $seld[$k]
   alter vselr dc = 0
+  set rphase = 1000
+  set r1mphase = 1000
+  set r100kphase = 1000
+  foreach state $states
+  alter vstate dc = $state
 
   * operating point
   * Every OTA device saturated, output common mode at VCM, and CMC - VBN inside 20 mV, since that
@@ -137,9 +149,9 @@ foreach phase $phases
   let worst = min(worst, m)
   let m = min(v(xota.foldp), v(xota.foldm)) - @n.xbias.xmnpc$nvdss
   let worst = min(worst, m)
-  echo op_$phase: output_cm_error_v = $&ocm cmc_minus_vbn_v = $&cmerr vcmi_v = $&v(vcmi) worst_vds_margin_v = $&worst
+  echo op_$phase at $state V: output_cm_error_v = $&ocm cmc_minus_vbn_v = $&cmerr vcmi_v = $&v(vcmi) worst_vds_margin_v = $&worst
   if abs(ocm) > 0.02 or abs(cmerr) > 0.02 or worst < 0
-    echo op_$phase: out of range
+    echo op_$phase at $state V: out of range
     let ok = 0
   end
 
@@ -150,9 +162,19 @@ foreach phase $phases
   meas ac rmin min rej from=1 to=1meg
   meas ac r1m find rej at=1meg
   meas ac r100k find rej at=100k
-  set r_$phase = $&rmin
-  set r1m_$phase = $&r1m
-  set r100k_$phase = $&r100k
+  if rmin < $rphase
+    set rphase = $&rmin
+  end
+  if r1m < $r1mphase
+    set r1mphase = $&r1m
+  end
+  if r100k < $r100kphase
+    set r100kphase = $&r100k
+  end
+  end
+  set r_$phase = $rphase
+  set r1m_$phase = $r1mphase
+  set r100k_$phase = $r100kphase
 
   let kk = $k + 1
   set k = $&kk
