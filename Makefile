@@ -6,6 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/yarrin.toml
+INT1_CONFIG := signoff/yarrin_int1.toml
 CORNER ?= tt
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -91,8 +92,9 @@ psrr-tran: build
 test: build
 	$(PY) -m pytest -q tests
 
+# Both configurations run even when the first fails, and the target fails if either does.
 check: test layout
-	$(SIGNOFF) run $(CONFIG)
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(INT1_CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build
