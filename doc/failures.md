@@ -137,3 +137,39 @@ did not ask whether the macro had woken. Now only the reset phases may report 18
 differential loop, every phi2d edge needs a decision within 20 ns, v1 must step by -2 vref CS1/CF1
 within 10%, the start-up figure needs 50 uA in the OTA, and the power-down figure needs 100 uA
 drawn while EN was high. Each withholds its figure otherwise.
+
+## Comparator window
+
+**The comparator decided on an input that was being reset.** LAT rose when P1 fell, and P2 reset
+the summing array one non-overlap later, 2.9 ns after LAT at ss_cold, while a 0.1 mV decision
+there takes about 3.7 ns. In comp_window on the earlier clock generator the smallest margin from
+DONE to the rise of P2D was -0.21 ns at ss_cold, and 2 of 16 decisions were wrong. Both phases now run 4 to 11 ns behind CLK through
+an RC of rsil and cap_cmim, and LAT rises straight from the falling CLK edge, so the decision ends
+in phi1 while v1 and v2 are still held and before the second integrator's sampling gates open on
+v1. The same bench now reads 7.5 ns at ss_cold, with DONE 3.6 ns ahead of the fall of P1.
+
+**The first phase delay shortened phi2.** The RC was driven by the enable NAND, whose single
+PMOS charged it on the edge that starts phase 2, so P2 rose late and phi2 fell from 94.3 to
+91.8 ns at ss_cold. An inverter now drives the RC, so its NMOS starts phase 2 and its PMOS ends
+it, and phi2 reads 96.1 ns there.
+
+**LAT fell after P1 rose at ff_hot.** Built as a gate and an inverter behind b1, LAT crossed
+VDD/2 0.12 ns after P1 did at ff_hot. LAT is now one gate driven by a1, and falls 0.14 to 0.29 ns
+ahead of P1 at the four corners.
+
+**The simulator held a balanced latch at mid-rail.** In a quiet phi1 ngspice took 2 ns steps,
+and Gear integration at that step damps the growth of the StrongARM's regeneration. At ss_cold
+its outputs sat at 0.53 V with 5 uA flowing for 8 ns on 0.1 mV, until the fall of P1 decided
+it, wrongly in 14 of 16 cycles. The bench now forces steps of about 50 ps for 8 ns after each
+falling CLK edge with a current into a dummy node, and agrees with a run at 20 ps steps within
+0.03 ns. A first version gated that current with LAT and DONE and stopped with a time step too
+small, so the window now follows the clock alone.
+
+**A relative tolerance of 1e-3 could not resolve 0.1 mV.** At 1e-3, 4 of 16 decisions came out
+wrong at tt and the phase delay moved by 0.7 ns, while 1e-4 gave no wrong decision with or
+without the pacing. The bench keeps 1e-4.
+
+**A long step onto the phase delay stopped the bench.** At tt, 1.08 V and -40 C a 1.9 ns step
+ended where the RC crossed its inverter's threshold, and ngspice stopped with a time step too
+small. Steps are now held to 0.5 ns, and the references ramp with the supply, which also lets
+the operating point solve without the transient fallback.
