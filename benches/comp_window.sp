@@ -177,7 +177,7 @@ while j <= last
   else
     * DONE must rise after this LAT and hold, with the same bit, until P2D falls
     let kept = (bitlevel gt half) eq (bitend gt half)
-    if tlat > fall + 20n | tdone > next | tdrop < tend | tp2d > next | kept eq 0
+    if tlat > fall + 20n | tdone > next | tdrop < tend | tp1 > next | tp2d > next | kept eq 0
       echo "cycle $&j: no steady decision of its own (LAT at $&tlat, DONE from $&tdone to $&tdrop, P2D falls at $&tend)"
       let missing = missing + 1
     else

@@ -173,3 +173,12 @@ without the pacing. The bench keeps 1e-4.
 ended where the RC crossed its inverter's threshold, and ngspice stopped with a time step too
 small. Steps are now held to 0.5 ns, and the references ramp with the supply, which also lets
 the operating point solve without the transient fallback.
+
+**The modulator bench flipped latched decisions.** Once the phases moved away from the CLK
+edges, the modulator bench (relative tolerance 1e-3, xtrtol 7, steps up to 1 ns) flipped the
+latched StrongARM within one 0.27 ns step as P2 fell, in 3 of 200 cycles at tt, so DOUT changed
+8 ns after the rising CLK edge (dout_hold 7.96 ns). At ss_cold it stopped with a time step too
+small in the middle of a decision. The same cycle at tt kept its bit with a tolerance of 1e-4
+and xtrtol 1, and comp_window with steps of 0.4 V at v1 and v2 showed no flip, so the flips come
+from the solver. Steps held to 0.5 ns (`.tran 0.5n` in the modulator bench) cure both: dout_hold
+reads 99.1 ns at tt and 100.4 ns at ss_cold, in runs of 927 s and 974 s.
