@@ -137,3 +137,85 @@ reading of the plan (S1 and S2); they were checked against the design as built.
      - Rows ``dout_hold`` and ``dout_setup`` (at least 50 ns each) on the modulator bench. In
        ``signoff sim`` runs at all four corners DOUT changed 91 to 101 ns after the rising edge
        and at least 91 ns before the next one.
+
+Review of the later work and of the first landing
+-------------------------------------------------
+
+The plan's layout, model, sequencer-bench, mismatch and run-time parts were read again after the
+first landing (L1 to L5), and the landed design was read as netlists and waveforms (F1 to F3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The StrongARM fired at the fall of phi1 and phi2 reset the summing array one non-overlap
+       later. At ss_cold a 0.5 mV decision took 3.3 ns against a 2.7 ns window, and the smallest
+       decision-to-phi2d margin in the modulator run was 0.32 ns.
+     - Serious
+     - LAT rises straight from the falling CLK edge while both phases run several nanoseconds
+       behind CLK through an RC of rsil and cap_cmim, so the decision ends in phi1 while v1 and
+       v2 are held.
+     - Project row ``comp_window`` (DONE to P2D at +-0.1 mV, at least 0.5 ns) at every corner
+       and at 1.08 and 1.32 V, -40 and 105 C on each; the crossing run (``doc/crossings.md``).
+   * - L2
+     - A flat extraction of the first integrator joins the nets where the loop and rejection
+       benches open the loop.
+     - Serious
+     - The OTA, the CMFB and the switched-capacitor array are drawn as leaf cells of the drawn
+       yarrin_int1. The leaves carry layout keys in ``signoff/yarrin.toml``; the parent's flat
+       extraction carries the settling row in ``signoff/yarrin_int1.toml``. The loop benches read
+       the operating point from node voltages against the bias replicas, because an extracted
+       OTA's devices are renumbered.
+     - The CI logs: ota1_loop, ota2_loop, ota1_psrr and integ1_settle on the extracted leaves,
+       integ1_settle on the flat parent.
+   * - L3
+     - A short EN pulse or EN low with CLK stopped.
+     - Serious
+     - Built in the sequencer already (S1).
+     - ``tests/rtl/tb_sequencer.sv``; the sequencer bench's cases (not built yet, pending).
+   * - L4
+     - With the switches frozen, an off switch at ff_hot is a few megohms from the virtual ground,
+       and its noise would be booked as OTA flicker noise.
+     - Serious
+     - The loop figures are read where the off switches do not matter. The model will read the
+       OTA noise from the OTA's own devices and kT/C from the sampling network.
+     - The model bench (not built yet, pending).
+   * - L5
+     - Reference droop, the offset bench's first-bit leak term, and the model's range and
+       hysteresis.
+     - Minor
+     - The offset bench averages both DAC-pattern polarities. The droop, range and hysteresis go
+       in the model.
+     - Row ``input_offset`` (``offset.leak_mv`` prints the polarity term); the model (pending).
+   * - F1
+     - ``ota1_psrr`` reads an AC equivalent with 59 kohm across each Cf1, and no run showed that
+       the switched integrator rejects the supply as the equivalent does.
+     - Serious
+     - A transient of the switched integrator with a fixed alternating DAC pattern was run with
+       and without a 50 mV supply tone. It put the tone mostly at its image about half the
+       clock rate, 67 dB down, through the clock and DAC drivers' supply, and read the tone
+       itself 84.5 dB down at 100 kHz, where the AC equivalent read 97.9 dB at a balanced output.
+       The AC bench now reads the rejection at three differential output states (0 and
+       +-135 mV, one DAC step of v1), where it falls to 59.7 dB at tt, below the transient.
+     - ``make psrr-tran`` (recorded in the README); ``ota1_psrr`` at its three states.
+   * - F2
+     - The modulator and powerdown benches took 927 s and 917 s at ss_cold.
+     - Serious
+     - KLU for both (the powerdown bench spent two thirds of its run factoring); gear at reltol
+       2e-3 with a 5 ns step limit and xtrtol=10 for the modulator, checked against reltol 1e-4
+       at tt.
+     - Bench times in the README; each attempt in ``doc/failures.md``.
+   * - F3
+     - 55.34 dB of gain at ss_hot and 72.2 ns of settling left no room for extraction.
+     - Serious
+     - Larger input pair at higher gm/ID, a 70/40 uA current split, 1.5 um NMOS cascodes and
+       1.1 pF loads. The crossings at 1.08 V and 105 C, which missed the gain row with the old
+       sizes, are held too.
+     - ``ota1_loop`` and ``integ1_settle`` at every corner on the extraction, and the crossing
+       run.
