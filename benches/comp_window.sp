@@ -110,9 +110,9 @@ XWDN dn 0 cparasitic c=40f
 XWDNB dnb 0 cparasitic c=40f
 
 * Step pacing while the latch regenerates
-* Gear integration with long steps damps the growth of a balanced latch: with the 2 ns steps
-* that a quiet phi1 allows, the StrongARM sat at mid-rail on 0.1 mV for 8 ns at ss_cold and then
-* followed the next clock edge. This current into a dummy node forces steps of about 50 ps for
+* Gear integration with long steps damps the growth of a balanced latch: with 2 ns steps in a
+* quiet phi1, the StrongARM sat at mid-rail on 0.1 mV for 8 ns at ss_cold and then followed the
+* next clock edge. This current into a dummy node forces steps of about 50 ps for
 * the first 8 ns after every falling CLK edge, and every figure then agrees with a run at 20 ps
 * steps within 0.03 ns. A decision that ends later is not trusted. The window follows the clock
 * alone, because one that read LAT and DONE stopped the run with a time step too small.
@@ -122,9 +122,8 @@ Rpace pace 0 1k
 
 * The summing nodes have no DC path of their own, so a 1 Tohm shunt on every node lets the
 * operating point solve. The relative tolerance stays at 1e-4: at 1e-3, 4 of 16 decisions came
-* out wrong at tt and the phase delay moved by 0.7 ns. Steps are held to 0.5 ns, since a 2 ns
-* step onto the slow edge of the phase delay stopped a run at tt, 1.08 V and -40 C with a time
-* step too small.
+* out wrong at tt. Steps are held to 0.5 ns, since a 2 ns step onto a slow RC edge stopped a run
+* at tt, 1.08 V and -40 C with a time step too small.
 .option rshunt=1e12 reltol=1e-4
 .tran 0.5n {tstop}
 .control

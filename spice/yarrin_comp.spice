@@ -46,9 +46,9 @@ XCV2M10 summ b2m cap_cmim w=7u l=7u
 XCV2M11 summ b2m cap_cmim w=7u l=7u
 
 * bottom plates to v1 and v2 while phi2 is low
-* These gates stay on while the latch fires at the end of phi1. With the bottom plates left
-* floating, the summing nodes would see only their parasitics, and the kickback of the latch
-* (35 mV in a run at tt) would swamp a 1 mV input.
+* These gates stay on through the non-overlap, when the latch fires. With the bottom plates
+* left floating, the summing nodes would see only their parasitics, and the kickback of the
+* latch (35 mV in a run at tt) would swamp a 1 mV input.
 XSB1P_N b1p P2B V1P VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XSB1P_P b1p P2 V1P VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XSB1M_N b1m P2B V1M VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -77,7 +77,7 @@ XRSUMM_P summ P2B VCM VDD sg13_lv_pmos w=2u l=0.13u
 * NMOS input at VCM keeps 0.54 V of gate drive at 1.08 V. The tail is L = 0.18 um because LAT
 * is low in power-down and this stack then sees the whole supply.
 XMTAIL tail LAT VSS VSS sg13_lv_nmos w=6u l=0.18u ng=2
-* Wide inputs for gm at that low drive: a 0.1 mV decision takes 3.7 ns at ss_cold (comp_window).
+* Wide inputs for gm at that low drive: a 0.5 mV decision took 3.3 ns at ss_cold in a block run.
 * Cross-coupled pairs stay at 2 um, since their own capacitance slows regeneration.
 XMINP dip sump tail VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMINM dim summ tail VSS sg13_lv_nmos w=8u l=0.13u ng=4

@@ -206,45 +206,37 @@ now takes each pair of lines in the other order and sits 1 µm lower, which leav
 
 ## Comparator window
 
-**The comparator decided on an input that was being reset.** LAT rose when P1 fell, and P2 reset
-the summing array one non-overlap later, 2.9 ns after LAT at ss_cold, while a 0.1 mV decision
-there takes about 3.7 ns. In comp_window on the earlier clock generator the smallest margin from
-DONE to the rise of P2D was -0.21 ns at ss_cold, and 2 of 16 decisions were wrong. Both phases now run 4 to 11 ns behind CLK through
-an RC of rsil and cap_cmim, and LAT rises straight from the falling CLK edge, so the decision ends
-in phi1 while v1 and v2 are still held and before the second integrator's sampling gates open on
-v1. The same bench now reads 7.5 ns at ss_cold, with DONE 3.6 ns ahead of the fall of P1.
+**The comparator decides on an input that is being reset.** LAT rises when P1 falls, and P2 resets
+the summing array one non-overlap later, 2.8 ns after LAT at ss_cold, while a 0.1 mV decision
+there takes 3.7 ns. comp_window reads a margin from DONE to the rise of P2D of -0.567 ns at
+ss_cold with 2 of 16 decisions wrong, and 1.3 to 2.5 ns at every other corner and crossing of
+supply and temperature. The row stays on the pending list with that figure.
 
-**The first phase delay shortened phi2.** The RC was driven by the enable NAND, whose single
-PMOS charged it on the edge that starts phase 2, so P2 rose late and phi2 fell from 94.3 to
-91.8 ns at ss_cold. An inverter now drives the RC, so its NMOS starts phase 2 and its PMOS ends
-it, and phi2 reads 96.1 ns there.
-
-**LAT fell after P1 rose at ff_hot.** Built as a gate and an inverter behind b1, LAT crossed
-VDD/2 0.12 ns after P1 did at ff_hot. LAT is now one gate driven by a1, and falls 0.14 to 0.29 ns
-ahead of P1 at the four corners.
+**Delayed phases met the row but broke the modulator bench.** In commit fdd41ca both phases ran
+4 to 11 ns behind CLK through an RC of rsil and cap_cmim, and LAT rose straight from the falling
+CLK edge, so the decision ended in phi1 while v1 and v2 were still held. comp_window then read
+7.5 ns at ss_cold. The whole-modulator bench, however, stopped with a time step too small 4 to
+10 ns after a rising CLK edge, where the delayed phases cross their inverters' thresholds, at tt
+and ss_cold in every setting tried: relative tolerance 1e-3 or 2e-3, steps up to 5, 2 or 1 ns,
+gear or trapezoidal integration, with and without step pacing of the latch. Only steps held to
+0.5 ns ran through, in 927 s at tt on the schematic leaves and 30 minutes once the leaves were
+extracted, which CI cannot afford at four corners on two cores. Runs with 1 ns steps that did
+finish flipped the latched decision as P2 fell in a few cycles (dout_hold 6.7 ns at tt). The
+clock generator was returned to its earlier form, and the delayed phases need a sharper edge
+after the RC before they can land.
 
 **The simulator held a balanced latch at mid-rail.** In a quiet phi1 ngspice took 2 ns steps,
-and Gear integration at that step damps the growth of the StrongARM's regeneration. At ss_cold
-its outputs sat at 0.53 V with 5 uA flowing for 8 ns on 0.1 mV, until the fall of P1 decided
-it, wrongly in 14 of 16 cycles. The bench now forces steps of about 50 ps for 8 ns after each
-falling CLK edge with a current into a dummy node, and agrees with a run at 20 ps steps within
-0.03 ns. A first version gated that current with LAT and DONE and stopped with a time step too
-small, so the window now follows the clock alone.
+and Gear integration at that step damps the growth of the StrongARM's regeneration, so on 0.1 mV
+its outputs sat near mid-rail until a later edge decided it. comp_window forces steps of about
+50 ps for 8 ns after each falling CLK edge with a current into a dummy node, and agreed with a
+run at 20 ps steps within 0.03 ns. A first version gated that current with LAT and DONE and
+stopped with a time step too small, so the window follows the clock alone.
 
 **A relative tolerance of 1e-3 could not resolve 0.1 mV.** At 1e-3, 4 of 16 decisions came out
-wrong at tt and the phase delay moved by 0.7 ns, while 1e-4 gave no wrong decision with or
-without the pacing. The bench keeps 1e-4.
+wrong at tt, while 1e-4 gave no wrong decision with or without the pacing. comp_window keeps
+1e-4.
 
-**A long step onto the phase delay stopped the bench.** At tt, 1.08 V and -40 C a 1.9 ns step
-ended where the RC crossed its inverter's threshold, and ngspice stopped with a time step too
-small. Steps are now held to 0.5 ns, and the references ramp with the supply, which also lets
-the operating point solve without the transient fallback.
-
-**The modulator bench flipped latched decisions.** Once the phases moved away from the CLK
-edges, the modulator bench (relative tolerance 1e-3, xtrtol 7, steps up to 1 ns) flipped the
-latched StrongARM within one 0.27 ns step as P2 fell, in 3 of 200 cycles at tt, so DOUT changed
-8 ns after the rising CLK edge (dout_hold 7.96 ns). At ss_cold it stopped with a time step too
-small in the middle of a decision. The same cycle at tt kept its bit with a tolerance of 1e-4
-and xtrtol 1, and comp_window with steps of 0.4 V at v1 and v2 showed no flip, so the flips come
-from the solver. Steps held to 0.5 ns (`.tran 0.5n` in the modulator bench) cure both: dout_hold
-reads 99.1 ns at tt and 100.4 ns at ss_cold, in runs of 927 s and 974 s.
+**A long step onto a slow edge stopped the bench.** A 1.9 ns step that ended where an RC crossed
+its inverter's threshold stopped comp_window with a time step too small. Its steps are held to
+0.5 ns, and the references ramp with the supply, which also lets the operating point solve
+without the transient fallback.
