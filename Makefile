@@ -77,14 +77,14 @@ modulator: build
 
 # Runs outside CI: each block's shortest bench at the crossings, and the transient rejection check
 CROSSINGS := crossings/yarrin_crossings.toml
-CROSSING_BENCHES := switch bias_start ota1_loop ota2_loop ota1_psrr integ1_settle
+CROSSING_BENCHES := switch bias_start ota1_loop ota2_loop ota1_psrr integ1_settle comp_window
 CROSSING_CORNERS := ss_cold_bcs,ss_hot_bcs,ff_lv_hot,ff_lv_hot_wcs,ff_hot_wcs,ff_cold
 JOBS ?= 2
 
 crossings: build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/crossings | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
-		$(PY) -m yarrin.crossings build/crossings/spec/values.csv && exit $$status
+		$(PY) -m yarrin.crossings build/crossings/spec --benches $(CROSSING_BENCHES) && exit $$status
 
 psrr-tran: build
 	$(SIGNOFF) sim $(CROSSINGS) psrr_tran ota1_psrr --corner tt --samples 0 -j $(JOBS) --out build/psrr_tran
