@@ -87,7 +87,8 @@ def table(values, rows, corners, run):
              "The locked corners pair slow devices with low supply and worst-case passives, and fast "
              "devices with high supply and best-case passives. The crossings below are the other "
              "combinations that the specification's ranges allow. Each block's shortest bench was run "
-             "once at each of them, outside CI, on the schematic.", "",
+             "once at each of them, outside CI, with the drawn leaves of the first integrator extracted "
+             "and the other blocks on their schematics.", "",
              "| Crossing | Process | VDD (V) | Temperature (C) | Passives |", "|---|---|---|---|---|"]
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
@@ -129,8 +130,9 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "crossings" / "yarrin_crossings.toml"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--benches", nargs="+", required=True, help="the benches that the run held")
+    parser.add_argument("--commit", help="the commit that was run, when the tree has moved on since")
     args = parser.parse_args(argv)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "an uncommitted tree"
     corners = [corner for corner in read_corners(args.config)]
     rows = read_rows(args.config, benches=set(args.benches))
