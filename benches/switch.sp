@@ -22,13 +22,20 @@ XDUT vdd 0 inp inn refp refn vcmi vcmi vcmi vcm vcm on off on off off on off on 
 
 .tran 0.01n 60n
 .control
+* The time constant is read at the port: the charge that the step drives through the 1 kohm
+* reaches 63% of its final value when the bottom plate does, for a single pole. Reading the
+* bottom plate itself needs a net that keeps its name only while the drawn cell matches its
+* schematic.
 let worst = 0
 foreach lvl 0.24 0.34 0.44 0.54 0.64 0.74 0.84
   alterparam level = $lvl
   reset
   run
-  let target = $lvl + 1.32e-3
-  meas tran t63 when v(xdut.botp)=$&target rise=1
+  let q = integ((v(src) - v(inp))/1k)
+  meas tran q0 find q at=10n
+  meas tran q1 find q at=60n
+  let target = q0 + 0.632*(q1 - q0)
+  meas tran t63 when q=$&target rise=1 from=10n
   let tau = (t63 - 10.025n)*1e9
   echo "tau_at_$lvl = $&tau"
   if tau > worst

@@ -343,7 +343,7 @@ def draw_array(sc):
 # Switches of the P side, placed mirrored for the M side: name, kind, w, l, ng, x, gate, even strips, odd strips.
 # The even strips drop to a bus line, the odd ones rise to the array's nets (XTGP's both rise).
 SC_SWITCHES = [
-    ("XTCP", "nmos", 4, 0.13, 1, -11.5, "P1", "VCMI", "TOPP"),
+    ("XTCP", "nmos", 18, 0.13, 3, -11.5, "P1", "VCMI", "TOPP"),
     ("XTGP", "nmos", 8, 0.13, 2, -7.6, "P2", "TOPP", "VGM"),
     ("XRPN_N", "nmos", 8, 0.13, 2, -4.5, "DN", "REFN", "BOTP"),
     ("XSINP_N", "nmos", 48, 0.13, 8, -1.8, "P1D", "INP", "BOTP"),

@@ -2,7 +2,7 @@
 .subckt yarrin_int1_sc VDD VSS INP INN REFP REFN VCMI VGP VGM OUTP OUTM P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
 
 * Input sampling gates, bottom plates
-* sized by time constant: (1k source + 1.5k at 0.54 V, ss_cold) x 1.65 pF = 4.2 ns
+* sized by time constant: (1k source + 1.5k at 0.54 V, ss_cold + top-plate gate) x 1.65 pF, under 5 ns
 XSINP_N BOTP P1D INP VSS sg13_lv_nmos w=48u l=0.13u ng=8
 XSINP_P BOTP P1DB INP VDD sg13_lv_pmos w=48u l=0.13u ng=8
 XSINN_N BOTM P1D INN VSS sg13_lv_nmos w=48u l=0.13u ng=8
@@ -16,9 +16,10 @@ XRMN_N BOTM DP REFN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XRMP_P BOTM DNB REFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * Top plates to VCMI in phi1
-* opens first, at a fixed 0.3 V, so its charge injection is signal independent
-XTCP TOPP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u
-XTCM TOPM P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u
+* opens first, at a fixed 0.3 V, so its charge injection is signal independent; it is in series
+* with the input gate while Cs1 samples, so 18/0.13 in three fingers keeps it near 0.3 kohm at ss_cold
+XTCP TOPP P1 VCMI VSS sg13_lv_nmos w=18u l=0.13u ng=3
+XTCM TOPM P1 VCMI VSS sg13_lv_nmos w=18u l=0.13u ng=3
 
 * Top plates to the virtual grounds in phi2
 * 8/0.13 with 0.78 V drive: about 0.2 ns with Cs1, little junction on the summing node

@@ -240,3 +240,22 @@ wrong at tt, while 1e-4 gave no wrong decision with or without the pacing. comp_
 its inverter's threshold stopped comp_window with a time step too small. Its steps are held to
 0.5 ns, and the references ramp with the supply, which also lets the operating point solve
 without the transient fallback.
+
+## Sampling switch row
+
+**The switch bench read a net that only LVS names.** The switch bench measured the time constant
+on the bottom plate of Cs1, a net inside the drawn cell. Its extraction keeps that name only
+while the layout matches the schematic, so a drawn slip that breaks the match left the bench with
+no vector to read instead of a slow time constant, and the planted schematic slip could no longer
+reach the simulated netlist at all. The bench now reads the charge that the step drives through
+the 1 kohm source, at the cell's port; the drawn slip (PMOS gates on the wrong phase line) reads
+25 to 26 ns at tt, ss_hot and ss_cold against the 5 ns row (run of `signoff run signoff/yarrin.toml
+--only =spec --items=switch_tau` on a patched copy). The schematic-only slip stays on the pending
+list as a miss; LVS of the drawn integrator catches it.
+
+**The bottom-plate reading left out the top-plate switch.** Read at the port, the time constant
+of the sampling network came out 5.37 ns at ss_cold with a 0.54 V input, against 4.48 ns on the
+bottom plate: the top-plate switch to VCMI (4/0.13) is in series with Cs1 while it samples, and
+its 0.5 kohm at ss_cold had not been counted. It is now 18/0.13 in three fingers, in the schematic
+and the layout, and the row reads 4.65 ns at ss_cold, 2.64 at ss_hot, 2.13 at tt and 1.83 at
+ff_hot on the extraction (same run, unpatched).
