@@ -92,9 +92,12 @@ psrr-tran: build
 test: build
 	$(PY) -m pytest -q tests
 
-# Both configurations run even when the first fails, and the target fails if either does.
+# Both configurations run side by side, the drawn integrator's on two cores beside the
+# modulator's longest benches; its log is printed after the first, and the target fails if
+# either run does.
 check: test layout
-	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(INT1_CONFIG) || status=1; exit $$status
+	status=0; ( $(SIGNOFF) run $(INT1_CONFIG) -j 2 > build/yarrin_int1.signoff.log 2>&1 ) & int1=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; wait $$int1 || status=1; cat build/yarrin_int1.signoff.log; exit $$status
 
 clean:
 	rm -rf build

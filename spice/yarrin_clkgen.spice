@@ -25,8 +25,8 @@ XMP_A1B a1 g1 a1s VDD sg13_lv_pmos w=1.2u l=0.18u
 
 * phase 2 set, held off until the late copy of P1D has fallen
 XMN_A2A a2 g2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN_A2B a2 k1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP_A2A a2s k1 VDD VDD sg13_lv_pmos w=1.2u l=0.18u
+XMN_A2B a2 k3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_A2A a2s k3 VDD VDD sg13_lv_pmos w=1.2u l=0.18u
 XMP_A2B a2 g2 a2s VDD sg13_lv_pmos w=1.2u l=0.18u
 
 * phase 1 pre-drivers
@@ -71,10 +71,20 @@ XMP_P1DB P1DB vd1 VDD VDD sg13_lv_pmos w=4u l=0.18u
 * this RC stretches only the P1-to-P2 gap, to 2.3 ns at ff_hot and 4.0 ns at ss_hot.
 XMN_F1 f1 e1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_F1 f1 e1 VDD VDD sg13_lv_pmos w=1u l=0.18u
-XR_H1 f1 h1 VSS rsil w=0.5u l=300u
+XR_H1 f1 h1 VSS rsil w=0.5u l=600u
 XMP_CH1 VDD h1 VDD VDD sg13_lv_pmos w=4.2u l=4.2u
 XMN_KL1 k1 h1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_KL1 k1 h1 VDD VDD sg13_lv_pmos w=1u l=0.18u
+* two more stages, each into a MOS capacitor, so that the latch has decided before phi2 resets
+* the comparator's summing array: a longer RC alone stretched the gap by 0.8 ns for each 300 um at
+* ss_cold. k1 and k3 sit low in power-down and k2 high, so each capacitor has no field across
+* its gate there.
+XMN_CK1 VSS k1 VSS VSS sg13_lv_nmos w=2.7u l=2.7u
+XMN_KL2 k2 k1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_KL2 k2 k1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u
+XMP_CK2 VDD k2 VDD VDD sg13_lv_pmos w=2.7u l=2.7u
+XMN_KL3 k3 k2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_KL3 k3 k2 VDD VDD sg13_lv_pmos w=1u l=0.18u
 
 * phase 2 pre-drivers
 XMN_B2 b2 a2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
