@@ -158,12 +158,11 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
        later. At ss_cold a 0.5 mV decision took 3.3 ns against a 2.7 ns window, and the smallest
        decision-to-phi2d margin in the modulator run was 0.32 ns.
      - Serious
-     - Not mended. Delayed phases (LAT from the falling CLK edge, both phases several
-       nanoseconds behind CLK through an RC) met the row with 7.5 ns at ss_cold, but the
-       modulator bench then stopped with a time step too small unless its steps were held to
-       0.5 ns, which CI cannot afford, so the earlier clock generator stays. The row reads
-       -0.567 ns at ss_cold (2 of 16 decisions of 0.1 mV wrong) and 1.3 to 2.5 ns elsewhere,
-       and stands on the pending list with that figure; the attempts are in ``doc/failures.md``.
+     - Phase 2 is held off until the latch has decided: after the RC on the late copy of P1D,
+       two more inverters, each into a MOS capacitor, delay the set of phase 2 by about 2.4 ns
+       at ss_cold with ordinary edges. Delayed phases through an RC (commit fdd41ca) had met the
+       row but stopped the modulator bench with a time step too small, and a longer RC gained
+       too little; both attempts are in ``doc/failures.md``.
      - Project row ``comp_window`` (DONE to P2D at +-0.1 mV, at least 0.5 ns) at every corner
        and at 1.08 and 1.32 V, -40 and 105 C on each; the crossing run (``doc/crossings.md``).
    * - L2

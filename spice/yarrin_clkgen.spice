@@ -68,17 +68,18 @@ XMP_P1DB P1DB vd1 VDD VDD sg13_lv_pmos w=4u l=0.18u
 
 * late copy of P1D for the phase 2 set
 * The comparator fires at the fall of P1 and must decide before P2 takes its inputs to VCM, so
-* this RC stretches only the P1-to-P2 gap, to 2.3 ns at ff_hot and 4.0 ns at ss_hot.
+* this RC and the two stages after it stretch only the P1-to-P2 gap.
 XMN_F1 f1 e1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_F1 f1 e1 VDD VDD sg13_lv_pmos w=1u l=0.18u
-XR_H1 f1 h1 VSS rsil w=0.5u l=600u
+XR_H1 f1 h1 VSS rsil w=0.5u l=300u
 XMP_CH1 VDD h1 VDD VDD sg13_lv_pmos w=4.2u l=4.2u
 XMN_KL1 k1 h1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_KL1 k1 h1 VDD VDD sg13_lv_pmos w=1u l=0.18u
-* two more stages, each into a MOS capacitor, so that the latch has decided before phi2 resets
-* the comparator's summing array: a longer RC alone stretched the gap by 0.8 ns for each 300 um at
-* ss_cold. k1 and k3 sit low in power-down and k2 high, so each capacitor has no field across
-* its gate there.
+* two more stages, each into a MOS capacitor, hold phase 2 off until the latch has decided, before
+* phi2 resets the comparator's summing array: about 2.4 ns at ss_cold with ordinary edges. A longer
+* RC gained only 0.8 ns for each 300 um, and with 600 um the modulator bench stopped with a time
+* step too small. k1 and k3 sit low in power-down and k2 high, so no capacitor has a field
+* across its gate there.
 XMN_CK1 VSS k1 VSS VSS sg13_lv_nmos w=2.7u l=2.7u
 XMN_KL2 k2 k1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_KL2 k2 k1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u

@@ -210,7 +210,8 @@ now takes each pair of lines in the other order and sits 1 µm lower, which leav
 the summing array one non-overlap later, 2.8 ns after LAT at ss_cold, while a 0.1 mV decision
 there takes 3.7 ns. comp_window reads a margin from DONE to the rise of P2D of -0.567 ns at
 ss_cold with 2 of 16 decisions wrong, and 1.3 to 2.5 ns at every other corner and crossing of
-supply and temperature. The row stays on the pending list with that figure.
+supply and temperature. Three attempts followed: the delayed phases below, a longer RC on the
+late copy of P1D, and two loaded inverter stages after it.
 
 **Delayed phases met the row but broke the modulator bench.** In commit fdd41ca both phases ran
 4 to 11 ns behind CLK through an RC of rsil and cap_cmim, and LAT rose straight from the falling
@@ -259,3 +260,21 @@ bottom plate: the top-plate switch to VCMI (4/0.13) is in series with Cs1 while 
 its 0.5 kohm at ss_cold had not been counted. It is now 18/0.13 in three fingers, in the schematic
 and the layout, and the row reads 4.65 ns at ss_cold, 2.64 at ss_hot, 2.13 at tt and 1.83 at
 ff_hot on the extraction (same run, unpatched).
+
+**A longer RC gained too little.** Doubling the rsil of the late copy of P1D that holds phase 2
+off (300 to 600 um) widened the window from LAT to P2D to 3.62 ns at ss_cold, against a slowest
+decision of 3.66 ns; comp_window read 0.27 ns with 2 of 16 decisions still wrong (`signoff sim
+signoff/yarrin.toml comp_window --corner ss_cold`). A longer RC would also slow the edge into the
+next inverter, the kind of edge that stopped the modulator bench in the first attempt.
+
+**Two loaded stages met the row, with the longer RC stopping the modulator bench.** Two more
+inverters after that RC, each into a 2.7/2.7 um MOS capacitor, held phase 2 off about 2.4 ns
+longer with ordinary edges. With the 600 um RC, comp_window read 2.71 ns at ss_cold with all 16
+decisions right (same command): the wrong decisions had been made on a summing array already
+being reset. The modulator bench at ss_cold, however, stopped with a time step too small 1.15 us
+into the run, and with cap_cmim in place of the MOS capacitors it stopped at 53.9 us. With the RC
+back at 300 um and the MOS capacitors, comp_window reads 1.64 ns at ss_cold with no wrong decision,
+and the modulator bench ran through at ss_cold in 789 s (mean 0.25, decision-to-phi2d margin
+2.54 ns against 0.32 ns before), each a run of the bench's own deck at that corner. Phase 2 is
+about 2.4 ns shorter, which the settling row absorbs. The capacitors sit on nodes that rest low
+(NMOS) or high (PMOS) in power-down, so none has a field across its gate there.
