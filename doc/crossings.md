@@ -12,19 +12,19 @@ The locked corners pair slow devices with low supply and worst-case passives, an
 | ff_hot_wcs | ff | 1.32 | 105 | wcs |
 | ff_cold | ff | 1.32 | -40 | bcs |
 
-Figures of `make crossings` on commit 9623cb6 (2026-12-23). A cell marked with an asterisk misses its row, and one that reads no value is a run that printed no figure, such as a bench whose operating-point check failed.
+Figures of `make crossings` on commit 18c7eb3 (2026-12-23). A cell marked with an asterisk misses its row, and one that reads no value is a run that printed no figure, such as a bench whose operating-point check failed.
 
 | Row | Limit | Unit | ss_cold_bcs | ss_hot_bcs | ff_lv_hot | ff_lv_hot_wcs | ff_hot_wcs | ff_cold |
 |---|---|---|---|---|---|---|---|---|
 | `bias_startup` | at most 5 | us | 2.227 | 2.487 | 2.246 | 2.448 | 2.321 | 1.71 |
-| `comp_window` | at least 0.5 | ns | -0.802* | 2.103 | 2.241 | 2.667 | 2.575 | 1.48 |
-| `integ1_settling` | at most 80 | ns | 30.85 | 37.34 | 33.52 | 55.56 | 48.32 | 22.01 |
-| `ota1_cm_phase_margin` | at least 45 | deg | 107.2 | 114.8 | 120.7 | 108.2 | 105 | 109.7 |
-| `ota1_dc_gain` | at least 55 | dB | 61.39 | 57.99 | 58.45 | 58.89 | 60.57 | 63.01 |
-| `ota1_phase_margin` | at least 60 | deg | 69.52 | 78.11 | 78.12 | 79.68 | 77.99 | 76.2 |
-| `ota1_psrr` | at least 50 | dB | 61.04 | no value | no value | 54.33 | 59.93 | 61.13 |
+| `comp_window` | at least 0.5 | ns | 1.367 | 4.793 | 4.355 | 4.875 | 4.259 | 2.878 |
+| `integ1_settling` | at most 80 | ns | 31.09 | 37.37 | 33.63 | 55.56 | 48.38 | 22 |
+| `ota1_cm_phase_margin` | at least 45 | deg | 107.2 | 114.7 | 120.1 | 108.1 | 104.9 | 109.7 |
+| `ota1_dc_gain` | at least 55 | dB | 61.39 | 57.98 | 58.45 | 58.89 | 60.57 | 63.01 |
+| `ota1_phase_margin` | at least 60 | deg | 69.51 | 78.15 | 78.07 | 79.65 | 78.01 | 76.24 |
+| `ota1_psrr` | at least 50 | dB | 61.05 | no value | no value | 54.33 | 59.93 | 61.13 |
 | `ota2_cm_phase_margin` | at least 45 | deg | 106.1 | 114.3 | 120.6 | 109.2 | 106.2 | no value |
 | `ota2_phase_margin` | at least 60 | deg | 67.5 | 73.94 | 72.01 | 73.94 | 72.73 | no value |
-| `switch_tau` | at most 5 | ns | 3.783 | 1.967 | 1.753 | 2.062 | 2.053 | 1.772 |
+| `switch_tau` | at most 5 | ns | 3.901 | 2.226 | 1.916 | 2.269 | 2.158 | 1.838 |
 
-Missed at a crossing: comp_window at ss_cold_bcs (-0.802 ns); ota1_psrr at ss_hot_bcs (no value); ota1_psrr at ff_lv_hot (no value); ota2_cm_phase_margin at ff_cold (no value); ota2_phase_margin at ff_cold (no value).
+Missed at a crossing: ota1_psrr at ss_hot_bcs (no value); ota1_psrr at ff_lv_hot (no value); ota2_cm_phase_margin at ff_cold (no value); ota2_phase_margin at ff_cold (no value).
