@@ -148,6 +148,16 @@ def test_modulator_figures_of_a_known_record(tmp_path):
     assert figures["dout_hold_ns"] == pytest.approx(period / 2 * 1e9, abs=1)
 
 
+def test_modulator_counts_a_decision_that_did_not_hold(tmp_path):
+    from yarrin.measure import modulator
+    period = _modulator_record(tmp_path)
+    assert modulator(tmp_path, 1.2)["skipped_decisions"] == 0
+    # DONE rises with phi2d but has fallen again late in phi2
+    late = (np.ceil(0.5e-6 / period) + 150) * period + period / 4 + 0.85 * period
+    _modulator_record(tmp_path, skip_decision=late)
+    assert modulator(tmp_path, 1.2)["skipped_decisions"] == 1
+
+
 def test_modulator_refuses_a_cycle_without_a_decision(tmp_path):
     from yarrin.measure import modulator
     period = _modulator_record(tmp_path)

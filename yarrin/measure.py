@@ -124,6 +124,12 @@ def modulator(folder, vdd, settle_cycles=56, cycles=200):
         margins.append(edge - near[-1])
     figures["bit_margin_ns"] = float(np.min(margins) * 1e9)
 
+    # Decisions that did not hold through phi2: DONE low late in phi2 means that both StrongARM
+    # sides ended level, so the DAC applied nothing and DOUT shows a bit that the loop did not use.
+    td, done = data["done"]
+    late = rising[first + 1:first + cycles] - 20e-9
+    figures["skipped_decisions"] = int(np.sum(np.interp(late, td, done) < half))
+
     rst_fall = crossings(*data["rst"], half, -1)
     if len(rst_fall) < 1:
         raise RecordError("the integrators were never released")

@@ -278,3 +278,24 @@ and the modulator bench ran through at ss_cold in 789 s (mean 0.25, decision-to-
 2.54 ns against 0.32 ns before), each a run of the bench's own deck at that corner. Phase 2 is
 about 2.4 ns shorter, which the settling row absorbs. The capacitors sit on nodes that rest low
 (NMOS) or high (PMOS) in power-down, so none has a field across its gate there.
+
+## Modulator bench resolution
+
+**The bench's tolerance left small decisions undecided.** After phase 2 was held off, the
+bitstream mean at ff_hot read 0.22 against 0.24 before (runs of the modulator bench at that
+corner, extracted leaves), and 0.21 on the schematic leaves. Reading the integrators, the DAC
+lines and DONE showed the cause in the bench rather than in the phase timing: in some cycles
+DONE rose and fell again within a nanosecond and stayed low through phi2, so the DAC applied
+nothing, the first integrator transferred no charge, and DOUT carried a bit that the loop had not
+used. Every such cycle had a comparator input under 3.3 mV, and at the start after the release,
+where both integrators sit at zero, no decision was made for four cycles. In a 150-cycle run at
+ff_hot on the schematic leaves, relative tolerance 2e-3 left 5 cycles undecided, the smallest
+input decided was 3.9 mV, and the run took 145 s; the same run at 1e-4 decided every cycle, down
+to 0.59 mV, in 477 s. Both runs held the same phase timing, and the earlier clock generator on the
+same leaves also had such cycles (2 after the start in 258). Steps of about 0.1 ns forced for 5 ns
+after each falling CLK edge, as in comp_window, did not help, since it is the relative tolerance
+and not the step that hides a few millivolts on nodes that swing 1.3 V. The bench now counts
+these cycles (`skipped_decisions`): 3 at tt and 4 at ff_hot in the mean's 200-cycle window, none
+at the slow corners. The row stays on the pending list: a tolerance of 1e-4 through the whole run
+would take the bench past CI's budget, and the mean figures at tt and ff_hot carry up to that
+many bits of error.
