@@ -212,7 +212,9 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
      - KLU for both (the powerdown bench spent two thirds of its run factoring); gear at reltol
        2e-3 with a 5 ns step limit and xtrtol=10 for the modulator, checked against reltol 1e-4
        at tt.
-     - Bench times in the README; each attempt in ``doc/failures.md``.
+     - Bench times in the README; each attempt in ``doc/failures.md``. The looser tolerance
+       leaves comparator inputs under about 3 mV undecided in some cycles; the bench counts
+       them (row ``skipped_decisions``, pending with its figures).
    * - F3
      - 55.34 dB of gain at ss_hot and 72.2 ns of settling left no room for extraction.
      - Serious

@@ -183,7 +183,7 @@ def phase2_ends(folder, name, vdd):
     return ends, sample(*data["v1"], ends)
 
 
-def offset(folder, vdd, vref, skip=2, cycles=16):
+def offset(folder, vdd, vref, skip=2, cycles=8):
     """Input-referred offset of the loop from the first integrator's drift under both DAC patterns.
 
     With the inputs shorted, v1 moves by g1 (vos - y vref) each cycle, so over an even number of

@@ -299,3 +299,21 @@ these cycles (`skipped_decisions`): 3 at tt and 4 at ff_hot in the mean's 200-cy
 at the slow corners. The row stays on the pending list: a tolerance of 1e-4 through the whole run
 would take the bench past CI's budget, and the mean figures at tt and ff_hot carry up to that
 many bits of error.
+
+## CI run time
+
+**The whole run took 35 minutes on eight cores.** The clean-clone run of `.ci/run` on commit
+c5585d8 took 2097 s, against the 30 minutes that CI is given on eight cores. The simulations in
+it added up to 16,444 s of run time, so the run was bound by throughput rather than by its longest
+bench: the modulator bench (1148 to 1263 s a corner), the first integrator's settling bench
+(eight runs of 393 to 490 s, four on the leaves and four on the flat parent), the offset bench
+(ten samples of 379 to 413 s) and the power-down bench (398 to 463 s a corner) took 13,960 s of
+it, each run 1.6 times slower than alone on the machine. The offset bench now times 8 cycles
+of the pattern after 2 that settle, instead of 16, which saves about 30% of its run. A shorter
+reset before the settling bench's timed cycle (16 cycles instead of 24) moved its figure from
+61.7 to 66.9 ns at ss_hot, and steps forced only through the timed cycle moved it to 60.4 ns
+with no gain in time, so that bench stays as it was; a step limit of 2 ns stopped the power-down
+bench in the supply ramp. The extraction gives every finger of a drawn device its own instance
+(the sampling gates' eight fingers are eight PSP devices, the input pair's forty are forty), which
+doubled the modulator bench's time when the leaves were first extracted; merging parallel fingers
+in the extracted netlists is the next step for the run time.
