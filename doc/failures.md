@@ -316,4 +316,6 @@ with no gain in time, so that bench stays as it was; a step limit of 2 ns stoppe
 bench in the supply ramp. The extraction gives every finger of a drawn device its own instance
 (the sampling gates' eight fingers are eight PSP devices, the input pair's forty are forty), which
 doubled the modulator bench's time when the leaves were first extracted; merging parallel fingers
-in the extracted netlists is the next step for the run time.
+in the extracted netlists is the next step for the run time. The run of commit 2eda232, with
+the shorter offset bench, took 2168 s: its simulations added up to about 17,700 s, as the
+machine ran each of them slower than in the run before.
