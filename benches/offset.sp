@@ -14,8 +14,8 @@ Loop offset: first integrator drift under a fixed alternating DAC pattern, input
 .param period=195.3125n
 .param tramp=50n
 * release in phi1, once the bias has started, then 10 cycles of the pattern: 8 are timed after 2
-* that settle. On a mismatch sample this read -0.196 mV against -0.189 mV with 20 cycles (16
-* timed), in 70% of the time.
+* that settle. On the first mismatch sample at tt this read -0.196 mV, run alone, against -0.189 mV
+* with 20 cycles (16 timed) in the CI run of commit c5585d8, in 70% of the cycles.
 .param trel={12*period + period/2}
 .param tstop={trel + 11*period}
 .param first=1

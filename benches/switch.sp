@@ -26,7 +26,11 @@ XDUT vdd 0 inp inn refp refn vcmi vcmi vcmi vcm vcm on off on off off on off on 
 * reaches 63% of its final value when the bottom plate does, for a single pole. Reading the
 * bottom plate itself needs a net that keeps its name only while the drawn cell matches its
 * schematic.
+* A run that cannot be read prints no tau_ns, so the row fails: a crossing that was never found,
+* or a step that charges less than 80% of Cs1 (7 units of 214 fF, 1.5 pF, 10 mV: 12 fC), as an
+* open switch would, since only the fast parasitic at the input would then settle.
 let worst = 0
+let failed = 0
 foreach lvl 0.24 0.34 0.44 0.54 0.64 0.74 0.84
   alterparam level = $lvl
   reset
@@ -34,15 +38,28 @@ foreach lvl 0.24 0.34 0.44 0.54 0.64 0.74 0.84
   let q = integ((v(src) - v(inp))/1k)
   meas tran q0 find q at=10n
   meas tran q1 find q at=60n
+  let charge = (q1 - q0)*1e15
+  echo "charge_fc_at_$lvl = $&charge"
   let target = q0 + 0.632*(q1 - q0)
+  let t63 = 0
   meas tran t63 when q=$&target rise=1 from=10n
   let tau = (t63 - 10.025n)*1e9
+  if charge < 12
+    echo "switch: the step charged $&charge fC at $lvl V, less than 80% of Cs1"
+    let failed = 1
+  end
+  if t63 < 10.025n
+    echo "switch: no 63% crossing at $lvl V"
+    let failed = 1
+  end
   echo "tau_at_$lvl = $&tau"
   if tau > worst
     let worst = tau
   end
   destroy
 end
-echo "tau_ns = $&worst"
+if failed = 0
+  echo "tau_ns = $&worst"
+end
 .endc
 .end

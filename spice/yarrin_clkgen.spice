@@ -80,10 +80,13 @@ XMP_KL1 k1 h1 VDD VDD sg13_lv_pmos w=1u l=0.18u
 * RC gained only 0.8 ns for each 300 um, and with 600 um the modulator bench stopped with a time
 * step too small. k1 and k3 sit low in power-down and k2 high, so no capacitor has a field
 * across its gate there.
+* 2.7/2.7 um as on d1 and d2, some 80 fF of gate in inversion against KL1's 0.5/1 um drive
 XMN_CK1 VSS k1 VSS VSS sg13_lv_nmos w=2.7u l=2.7u
+* minimum stage: its weak PMOS into CK2 sets most of the added delay, on the edge that starts phase 2
 XMN_KL2 k2 k1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_KL2 k2 k1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u
 XMP_CK2 VDD k2 VDD VDD sg13_lv_pmos w=2.7u l=2.7u
+* sized as KL1, which drove the a2 gates before these stages, for the same edge there
 XMN_KL3 k3 k2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_KL3 k3 k2 VDD VDD sg13_lv_pmos w=1u l=0.18u
 
