@@ -20,12 +20,20 @@ GMID := build/gmid/.done
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT := build/layout/yarrin_int1.gds
 PICTURE := doc/yarrin_int1_layout.png
+# Netlists that the benches simulate in place of Magic's extraction: the drawn OTA and the drawn
+# integrator extracted through the kit's match, with parallel fingers and MIM units merged
+# (yarrin/reduce.py). The switch and CMFB leaves keep Magic's own, which the sign-off extracts
+# in each run, so that a slip drawn in their layout reaches the benches. `make layout` remakes
+# the OTA's with the GDS; the integrator's is made apart, since the kit's match refuses a layout
+# that differs from its schematic, as a planted layout fault's does.
+REDUCED_OTA := build/reduced/yarrin_ota.spice
+REDUCED_INT1 := build/reduced/yarrin_int1.spice
 
 .PHONY: all build venv gmid coefficients layout picture test check modulator crossings psrr-tran clean
 
 all: build modulator
 
-build: venv $(SEQ_VVP) $(SEQ_CELLS) $(GMID) layout
+build: venv $(SEQ_VVP) $(SEQ_CELLS) $(GMID) layout $(REDUCED_INT1)
 
 venv: $(VENV)/.done
 
@@ -51,10 +59,14 @@ $(SEQ_CELLS): $(SEQ_JSON) $(VENV)/.done yarrin/gatenetlist.py
 		--top yarrin_sequencer --ports "clk en bias_en int_reset valid VDD VSS"
 
 # First integrator layout, drawn from the script on the kit's PCells
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(REDUCED_OTA)
 
 $(LAYOUT): layout/yarrin_int1.py layout/pcells.py $(VENV)/.done
 	$(PY) layout/yarrin_int1.py
+
+build/reduced/%.spice: $(LAYOUT) yarrin/reduce.py layout/extract.toml $(VENV)/.done
+	$(SIGNOFF) extract layout/extract.toml $* --out build/signoff/extract_$* --to build/extracted
+	$(PY) -m yarrin.reduce build/extracted/$*.spice $@
 
 picture: $(PICTURE)
 
