@@ -65,13 +65,41 @@ Cvalid valid 0 50f
 * timing within 0.1%. Trapezoidal integration was faster still but stopped at tt with a time step
 * too small, as did gear with xtrtol=12.
 .option rshunt=1e12 reltol=2e-3 klu
+.csparam per={period}
+.csparam tend={tstop}
+.csparam twin0={ten + 20*period}
+.csparam vhalf={vdd/2}
 .tran 1n {tstop} 0 5n
 .control
 * ngspice drops trtol to 1 for the whole circuit when it holds XSPICE devices, which nearly doubles
 * the run. The bridges and the sequencer need no tighter steps than the transistors.
 set xtrtol=10
 save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @n.xdut.xbias.xm1.nsg13_lv_pmos[ids]
+* Decision windows. At 2e-3 the StrongARM's regeneration from an input of a few millivolts is
+* lost, and both sides end level (3 of 200 cycles at tt, 4 at ff_hot); 1e-4 decides them, and on
+* the comparator bench 2e-4 was the loosest that decided +-0.1 mV right. From the 20th cycle,
+* before the integrators are released, each window runs at 1e-4 from 0.5 ns before the fall of
+* CLK, which ends phase 1 and fires LAT, until DONE rises, or for 12 ns if it does not; the rest
+* of each cycle runs at 2e-3. A stop condition that has fired is deleted before the run resumes.
+let tw = floor(twin0/per)*per + 3*per/4 - 0.5n
+let half = vhalf
+stop when time = $&tw
 run
+while tw < tend
+  option reltol=1e-4
+  delete all
+  let tw2 = tw + 12n
+  stop when time = $&tw2
+  stop when v(xdut.done) > $&half
+  resume
+  option reltol=2e-3
+  delete all
+  let tw = tw + per
+  if tw < tend
+    stop when time = $&tw
+  end
+  resume
+end
 let idd = -i(vdd)
 * The bias unit stands for the OTA tails, whose devices are renumbered once the OTA is extracted.
 let ibias = -@n.xdut.xbias.xm1.nsg13_lv_pmos[ids]

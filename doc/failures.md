@@ -148,6 +148,20 @@ input current against 40 µA of branch current instead of an even split, and the
 puts the fold node at 0.31 to 0.32 V at those crossings, where the gain peaks. The worst crossing
 now reads 58.0 dB.
 
+**The hot 1.08 V crossings lost the output devices' saturation.** In the crossing run of commit
+18c7eb3, ota1_psrr gave no figure at ss_hot_bcs and ff_lv_hot: with the outputs 135 mV apart,
+the low side's NMOS cascode was 17 mV (ss_hot_bcs) and 15 mV (ff_lv_hot) short of its replica's
+saturation voltage, and the rejection in that state fell to 43.6 and 44.6 dB. The cascode
+replica had put the fold node where the gain peaks, leaving the NMOS cascode 46 mV at balance
+against the PMOS cascode's 76 mV. Widening the self-cascode's bottom device (XMNCB) from 0.55 to
+0.65 µm, then 0.75 µm, lowered the fold: at 0.75 µm ff_lv_hot still missed by 4 mV, now at the
+PMOS cascode, and the sinks kept only 15 mV there. With XMNCB at 0.7 µm and the PMOS replica's
+XMPCB widened from 1 to 1.25 µm, which raises the sources' drains, every output device keeps at
+least 22 mV at those crossings with the outputs 135 mV apart, and ota1_psrr reads 52.3 dB
+(ss_hot_bcs) and 51.9 dB (ff_lv_hot), runs of `signoff sim crossings/yarrin_crossings.toml
+ota1_psrr` on the working tree after commit 02fc8d0. The fold sits about 10 mV lower, and the
+gain fell 1.2 dB, to 57.3 dB at ss_hot and 57.3 dB at both crossings.
+
 **A faster OTA lost its phi1 margin.** Scaling every width and current by 1.5 took the
 integrator settling from 72 to 50 ns at ss_hot, but the phi1 margins fell to 54 and 55° at
 ss_cold_bcs, where the rsil resistor is smallest and gm 2.1 times that of ss_hot. The 2 µm NMOS
