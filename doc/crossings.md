@@ -12,19 +12,19 @@ The locked corners pair slow devices with low supply and worst-case passives, an
 | ff_hot_wcs | ff | 1.32 | 105 | wcs |
 | ff_cold | ff | 1.32 | -40 | bcs |
 
-Figures of `make crossings` on commit 18c7eb3 (2026-12-23). A cell marked with an asterisk misses its row, and one that reads no value is a run that printed no figure, such as a bench whose operating-point check failed.
+Figures of `make crossings` on commit 994d023 (2026-12-23). A cell marked with an asterisk misses its row, and one that reads no value is a run that printed no figure, such as a bench whose operating-point check failed.
 
 | Row | Limit | Unit | ss_cold_bcs | ss_hot_bcs | ff_lv_hot | ff_lv_hot_wcs | ff_hot_wcs | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| `bias_startup` | at most 5 | us | 2.227 | 2.487 | 2.246 | 2.448 | 2.321 | 1.71 |
+| `bias_startup` | at most 5 | us | 2.226 | 2.491 | 2.247 | 2.447 | 2.322 | 1.708 |
 | `comp_window` | at least 0.5 | ns | 1.367 | 4.793 | 4.355 | 4.875 | 4.259 | 2.878 |
-| `integ1_settling` | at most 80 | ns | 31.09 | 37.37 | 33.63 | 55.56 | 48.38 | 22 |
-| `ota1_cm_phase_margin` | at least 45 | deg | 107.2 | 114.7 | 120.1 | 108.1 | 104.9 | 109.7 |
-| `ota1_dc_gain` | at least 55 | dB | 61.39 | 57.98 | 58.45 | 58.89 | 60.57 | 63.01 |
-| `ota1_phase_margin` | at least 60 | deg | 69.51 | 78.15 | 78.07 | 79.65 | 78.01 | 76.24 |
-| `ota1_psrr` | at least 50 | dB | 61.05 | no value | no value | 54.33 | 59.93 | 61.13 |
-| `ota2_cm_phase_margin` | at least 45 | deg | 106.1 | 114.3 | 120.6 | 109.2 | 106.2 | no value |
-| `ota2_phase_margin` | at least 60 | deg | 67.5 | 73.94 | 72.01 | 73.94 | 72.73 | no value |
+| `integ1_settling` | at most 80 | ns | 30.55 | 37.26 | 32.22 | 55.27 | 48.44 | 21.66 |
+| `ota1_cm_phase_margin` | at least 45 | deg | 109.3 | 115.5 | 120.3 | 109.4 | 106.6 | 111.5 |
+| `ota1_dc_gain` | at least 55 | dB | 61.06 | 57.32 | 57.3 | 57.11 | 59.1 | 62.52 |
+| `ota1_phase_margin` | at least 60 | deg | 69.22 | 77.55 | 77.06 | 78.81 | 77.38 | 75.86 |
+| `ota1_psrr` | at least 50 | dB | 60.78 | 52.34 | 51.89 | 55.15 | 59.6 | 61.28 |
+| `ota2_cm_phase_margin` | at least 45 | deg | 108.8 | 115.2 | 120.9 | 111.3 | 108.6 | 111.8 |
+| `ota2_phase_margin` | at least 60 | deg | 67.18 | 73.26 | 71.11 | 73.1 | 72.04 | 71.24 |
 | `switch_tau` | at most 5 | ns | 3.901 | 2.226 | 1.916 | 2.269 | 2.158 | 1.838 |
 
-Missed at a crossing: ota1_psrr at ss_hot_bcs (no value); ota1_psrr at ff_lv_hot (no value); ota2_cm_phase_margin at ff_cold (no value); ota2_phase_margin at ff_cold (no value).
+Every row that was run holds at every crossing.

@@ -308,11 +308,22 @@ input decided was 3.9 mV, and the run took 145 s; the same run at 1e-4 decided e
 to 0.59 mV, in 477 s. Both runs held the same phase timing, and the earlier clock generator on the
 same leaves also had such cycles (2 after the start in 258). Steps of about 0.1 ns forced for 5 ns
 after each falling CLK edge, as in comp_window, did not help, since it is the relative tolerance
-and not the step that hides a few millivolts on nodes that swing 1.3 V. The bench now counts
+and not the step that hides a few millivolts on nodes that swing 1.3 V. The bench counts
 these cycles (`skipped_decisions`): 3 at tt and 4 at ff_hot in the mean's 200-cycle window, none
-at the slow corners. The row stays on the pending list: a tolerance of 1e-4 through the whole run
-would take the bench past CI's budget, and the mean figures at tt and ff_hot carry up to that
-many bits of error.
+at the slow corners (CI run of commit 2eda232). A tolerance of 1e-4 through the whole run would
+take the bench past CI's budget.
+
+**Fix: a tight tolerance only where the latch decides.** ngspice takes a new relative tolerance
+at a stop, so the bench's control script stops the run at each decision window, from 0.5 ns before
+the fall of CLK (which ends phase 1 and fires LAT) until DONE rises, or 12 ns if it does not, runs
+that window at 1e-4 and the rest of the cycle at 2e-3. On the comparator bench, 2e-4 was the
+loosest tolerance that decided every ±0.1 mV input right (2e-3 decided none, 1e-3 and 5e-4 got 7
+of 16 wrong). The windows start at the 20th cycle, before the integrators are released. With
+them the modulator bench read no skipped decision at tt and ff_hot, a bitstream mean of 0.25 at
+both (0.23 and 0.22 before), and a smallest DONE-to-phi2d margin of 3.59 ns at tt and 3.22 ns at
+ff_hot (-0.63 ns at tt before): `signoff sim signoff/yarrin.toml modulator` at each corner on
+commits 02fc8d0 (tt) and 994d023 (ff_hot), 760 s and 622 s with other simulations beside them.
+A window of fixed length (12 ns at 1e-4) cost 61% more time on a 60-cycle run, and 7.5 ns 20%.
 
 ## CI run time
 
@@ -333,3 +344,23 @@ doubled the modulator bench's time when the leaves were first extracted; merging
 in the extracted netlists is the next step for the run time. The run of commit 2eda232, with
 the shorter offset bench, took 2168 s: its simulations added up to about 17,700 s, as the
 machine ran each of them slower than in the run before.
+
+**Merged fingers.** Magic writes each finger as its own PSP instance: the drawn OTA became 200
+transistors where its schematic has 13, and the flat integrator 277 where it has 52. The benches
+now simulate the OTA and the flat integrator from `yarrin/reduce.py`'s netlists: Magic's, through
+the kit's match, with the parallel fingers of one size as one instance of the kit's transistor
+with m fingers. One device of ng fingers would not do: in the kit's PSP model it has 37% less
+gate-drain capacitance than as many one-finger devices, while m gives the same currents and
+capacitances (tests/test_reduce.py). The loop bench read the same gain and margins to the last
+digit (61.141 dB, 78.063 deg at tt). Alone on the machine, the modulator bench at ss_cold took
+500 s against 789 s, and the leaves' settling bench 170 s, in runs with all three leaves reduced
+(the switch array's 53 transistors to 15) before the switch and CMFB leaves went back to Magic's
+netlist; the power-down bench took 307 s at ss_cold with other runs beside it, on commit 02fc8d0. Merging
+the schematic's own MIM units, whose plate resistors each add a node, gained nothing on a 60-cycle
+run (79.5 s against 77.0 s), nor did a looser abstol (1e-10) or vntol (1e-4), each within the
+noise of runs side by side; chgtol 1e-13 stopped the run at 2.6 µs. The device evaluations take
+85% of the run (65 of 76 s in that 60-cycle run), so the 5 minutes would need fewer transistors
+or fewer cycles. The switch and CMFB leaves keep Magic's netlist, which the sign-off extracts in
+each run, so that a slip drawn in the switch array reaches the switch row: the kit's match in
+`signoff extract` refuses a layout that differs from its schematic, and a reduced netlist of
+such a layout cannot be made.
