@@ -200,26 +200,34 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
        the switched integrator rejects the supply as the equivalent does.
      - Serious
      - A transient of the switched integrator with a fixed alternating DAC pattern was run with
-       and without a 50 mV supply tone. It put the tone mostly at its image about half the
-       clock rate, 67 dB down, through the clock and DAC drivers' supply, and read the tone
-       itself 84.5 dB down at 100 kHz, where the AC equivalent read 97.9 dB at a balanced output.
-       The AC bench now reads the rejection at three differential output states (0 and
-       +-135 mV, one DAC step of v1), where it falls to 59.7 dB at tt, below the transient.
-     - ``make psrr-tran`` (recorded in the README); ``ota1_psrr`` at its three states.
+       and without a 50 mV supply tone (commit 02fc8d0, tt). It read the tone 74.7 dB down at
+       100 kHz and 69.0 dB at 1 MHz, and its image about half the clock rate 71.3 and 67.2 dB
+       down. The AC bench, which reads the rejection at three differential output states (0 and
+       +-135 mV, one DAC step of v1) and takes the worst, read 70.3 and 64.6 dB: 4.4 dB below the
+       transient at both frequencies, against the 3 dB asked. The transient also carries about
+       69 dB of tone that does not follow v1's state, where the AC bench reads 80.4 dB at a
+       balanced output. Not mended: the cause is not found, and the item is pending.
+     - ``make psrr-tran`` (README, Supply rejection); ``ota1_psrr`` at its three states; pending
+       row ``psrr_cross_check``.
    * - F2
      - The modulator and powerdown benches took 927 s and 917 s at ss_cold.
      - Serious
      - KLU for both (the powerdown bench spent two thirds of its run factoring); gear at reltol
        2e-3 with a 5 ns step limit and xtrtol=10 for the modulator, checked against reltol 1e-4
-       at tt.
-     - Bench times in the README; each attempt in ``doc/failures.md``. The looser tolerance
-       leaves comparator inputs under about 3 mV undecided in some cycles; the bench counts
-       them (row ``skipped_decisions``, pending with its figures).
+       at tt. The drawn OTA and the drawn integrator are simulated with their parallel fingers
+       merged into one instance of m fingers (``yarrin/reduce.py``), 200 transistors to 13 in
+       the OTA. The looser tolerance had left comparator inputs under about 3 mV undecided; the
+       bench now runs each decision window, from the fall of CLK to DONE, at 1e-4.
+     - Bench times in the README; each attempt in ``doc/failures.md``; rows
+       ``skipped_decisions`` and, for the 5 minutes still not reached, the pending row
+       ``bench_run_time``.
    * - F3
      - 55.34 dB of gain at ss_hot and 72.2 ns of settling left no room for extraction.
      - Serious
      - Larger input pair at higher gm/ID, a 70/40 uA current split, 1.5 um NMOS cascodes and
        1.1 pF loads. The crossings at 1.08 V and 105 C, which missed the gain row with the old
-       sizes, are held too.
+       sizes, are held too. There, with the outputs 135 mV apart, an output cascode then left
+       saturation; the cascode replicas now keep every output device at least 22 mV in
+       saturation at those crossings, for 1.2 dB of gain (57.3 dB at ss_hot).
      - ``ota1_loop`` and ``integ1_settle`` at every corner on the extraction, and the crossing
        run.

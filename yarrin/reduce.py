@@ -1,30 +1,12 @@
-"""Reduce Magic's extraction of a drawn cell to the netlist that the benches simulate.
-
-Magic writes every drawn finger as its own transistor and every MIM unit as its own capacitor,
-each MIM with its own 55 mohm plate resistor and inner node. The benches then spend their time
-on hundreds of identical devices. This writes the same circuit with
-
-- parallel transistors of one size (same model, gate, bulk, w, l and ng, drain and source on the
-  same two nets in either order) as one instance of the kit's transistor with m of them, each
-  with the mean drain and source areas and perimeters, taken side by side and turned where a
-  finger is drawn the other way round. m, not ng: in the kit's PSP model one device of ng
-  fingers has about a third less gate-drain capacitance than as many one-finger devices, which
-  is what Magic extracts (37% less in tests/test_reduce.py at tt), while m gives the same
-  currents and capacitances as the fingers drawn one by one,
-- transistors with all four terminals on one net, and MIM units with both plates on one net (the
-  dummies), dropped: they carry no current and their capacitances join a net to itself,
-- parallel MIM units of one size on the same plates as one instance with m units,
-
-and keeps every wiring capacitor as Magic wrote it.
-
-    python -m yarrin.reduce build/extracted/yarrin_ota.spice build/reduced/yarrin_ota.spice
-"""
+"""Merge the parallel fingers and MIM units of a Magic extraction."""
 
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+JUNCTION = ("ad", "as", "pd", "ps")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -50,10 +32,18 @@ def split_params(words):
 
 
 def reduce_netlist(lines):
-    """Return the reduced lines and a count of what was merged."""
-    head, tail, mos, caps = [], [], OrderedDict(), OrderedDict()
-    other = []
-    stats = {"mos_in": 0, "mos_out": 0, "mos_dropped": 0, "cap_in": 0, "cap_out": 0, "cap_dropped": 0}
+    """Return the reduced lines and a count of what was merged.
+
+    Magic writes every finger as its own PSP instance. We write each group of equal fingers on
+    the same nets as one instance with m of them and each finger's mean junction areas, turning
+    the fingers drawn the other way round. One device with ng fingers would not do, since the
+    kit's model gives it 37% less gate-drain capacitance than the separate fingers. Dummies with
+    every terminal on one net carry nothing and are dropped. Wiring capacitors stay as they are.
+    """
+    head, tail, other = [], [], []
+    mos, caps = OrderedDict(), OrderedDict()
+    keys = ("mos_in", "mos_out", "mos_dropped", "cap_in", "cap_out", "cap_dropped")
+    stats = dict.fromkeys(keys, 0)
     for line in lines:
         words = line.split()
         if line.strip().startswith("+"):
@@ -66,31 +56,31 @@ def reduce_netlist(lines):
             else:
                 head.append(line)
             continue
+
         names = [w for w in words[1:] if "=" not in w]
         params = split_params([w for w in words[1:] if "=" in w])
-        model = names[-1]
-        nodes = names[:-1]
+        model, nodes = names[-1], names[:-1]
         if model in MOS and len(nodes) == 4 and "m" not in params:
             stats["mos_in"] += 1
-            d, g, s, b = nodes
-            if d == g == s == b:
+            drain, gate, source, bulk = nodes
+            if drain == gate == source == bulk:
                 stats["mos_dropped"] += 1
                 continue
             ng = int(round(float(params.get("ng", "1"))))
-            key = (model, g, b, frozenset((d, s)), params["l"], params["w"], ng)
+            key = (model, gate, bulk, frozenset((drain, source)), params["l"], params["w"], ng)
+            area = {k: number(params.get(k, "0")) for k in JUNCTION}
             entry = mos.get(key)
-            area = {k: number(params.get(k, "0")) for k in ("ad", "as", "pd", "ps")}
             if entry is None:
-                mos[key] = {"d": d, "s": s, "g": g, "b": b, "model": model, "l": params["l"],
-                            "w": params["w"], "ng": ng, "count": 1, **area, "extra": {k: v for k, v in params.items()
-                                                                if k not in ("w", "l", "ng", "ad", "as", "pd", "ps")}}
-            else:
-                entry["count"] += 1
-                same = d == entry["d"]
-                entry["ad"] += area["ad"] if same else area["as"]
-                entry["as"] += area["as"] if same else area["ad"]
-                entry["pd"] += area["pd"] if same else area["ps"]
-                entry["ps"] += area["ps"] if same else area["pd"]
+                extra = {k: v for k, v in params.items() if k not in ("w", "l", "ng") + JUNCTION}
+                mos[key] = {"nodes": nodes, "model": model, "w": params["w"], "l": params["l"],
+                            "ng": ng, "count": 1, "extra": extra, **area}
+                continue
+            entry["count"] += 1
+            turned = drain != entry["nodes"][0]
+            entry["ad"] += area["as"] if turned else area["ad"]
+            entry["as"] += area["ad"] if turned else area["as"]
+            entry["pd"] += area["ps"] if turned else area["pd"]
+            entry["ps"] += area["pd"] if turned else area["ps"]
         elif model == "cap_cmim" and len(nodes) == 2 and "m" not in params:
             stats["cap_in"] += 1
             if nodes[0] == nodes[1]:
@@ -100,22 +90,22 @@ def reduce_netlist(lines):
             caps[key] = caps.get(key, 0) + 1
         else:
             other.append(line)
+
     out = list(head)
     for i, e in enumerate(mos.values()):
-        # m on the kit's transistor multiplies one finger; the areas and perimeters are each
-        # finger's mean, which the junction model takes linearly
+        # mean areas and perimeters, since the junction model is linear in them
         n = e["count"]
-        extra = " ".join(f"{k}={v}" for k, v in e["extra"].items())
-        mult = f" m={n}" if n > 1 else ""
-        out.append(f"XR{i} {e['d']} {e['g']} {e['s']} {e['b']} {e['model']} w={e['w']} l={e['l']} "
-                   f"ng={e['ng']} ad={spice(e['ad'] / n)} as={spice(e['as'] / n)} pd={spice(e['pd'] / n)} "
-                   f"ps={spice(e['ps'] / n)}{mult} {extra}".rstrip())
-    stats["mos_out"] = len(mos)
+        junction = " ".join(f"{k}={spice(e[k] / n)}" for k in JUNCTION)
+        words = [f"XR{i}", *e["nodes"], e["model"], f"w={e['w']}", f"l={e['l']}", f"ng={e['ng']}",
+                 junction]
+        if n > 1:
+            words.append(f"m={n}")
+        words += [f"{k}={v}" for k, v in e["extra"].items()]
+        out.append(" ".join(words))
     for i, ((plus, minus, w, l), count) in enumerate(caps.items()):
-        # m on the kit's cap_cmim multiplies its plate capacitor and divides its plate resistor
         mult = f" m={count}" if count > 1 else ""
         out.append(f"XM{i} {plus} {minus} cap_cmim w={w} l={l}{mult}")
-    stats["cap_out"] = len(caps)
+    stats["mos_out"], stats["cap_out"] = len(mos), len(caps)
     out.extend(other)
     out.extend(tail)
     return out, stats
@@ -123,16 +113,17 @@ def reduce_netlist(lines):
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python -m yarrin.reduce EXTRACTED.spice REDUCED.spice")
     source, target = Path(argv[1]), Path(argv[2])
     lines = source.read_text().splitlines()
     out, stats = reduce_netlist(lines)
     if stats["mos_in"] == 0:
         sys.exit(f"{source}: no transistors read")
-    note = (f"* Generated by yarrin/reduce.py from {source.name}: {stats['mos_in']} transistors to "
-            f"{stats['mos_out']} ({stats['mos_dropped']} shorted dropped), {stats['cap_in']} MIM units "
-            f"to {stats['cap_out']} instances ({stats['cap_dropped']} shorted dropped); wiring capacitors "
-            f"as extracted")
+    note = (f"* Generated by yarrin/reduce.py from {source.name}: "
+            f"{stats['mos_in']} transistors to {stats['mos_out']} "
+            f"({stats['mos_dropped']} shorted dropped), "
+            f"{stats['cap_in']} MIM units to {stats['cap_out']} instances "
+            f"({stats['cap_dropped']} shorted dropped), wiring capacitors as extracted")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join([note] + out) + "\n")
     print(note[2:])

@@ -348,19 +348,21 @@ machine ran each of them slower than in the run before.
 **Merged fingers.** Magic writes each finger as its own PSP instance: the drawn OTA became 200
 transistors where its schematic has 13, and the flat integrator 277 where it has 52. The benches
 now simulate the OTA and the flat integrator from `yarrin/reduce.py`'s netlists: Magic's, through
-the kit's match, with the parallel fingers of one size as one instance of the kit's transistor
-with m fingers. One device of ng fingers would not do: in the kit's PSP model it has 37% less
-gate-drain capacitance than as many one-finger devices, while m gives the same currents and
-capacitances (tests/test_reduce.py). The loop bench read the same gain and margins to the last
-digit (61.141 dB, 78.063 deg at tt). Alone on the machine, the modulator bench at ss_cold took
-500 s against 789 s, and the leaves' settling bench 170 s, in runs with all three leaves reduced
-(the switch array's 53 transistors to 15) before the switch and CMFB leaves went back to Magic's
-netlist; the power-down bench took 307 s at ss_cold with other runs beside it, on commit 02fc8d0. Merging
-the schematic's own MIM units, whose plate resistors each add a node, gained nothing on a 60-cycle
-run (79.5 s against 77.0 s), nor did a looser abstol (1e-10) or vntol (1e-4), each within the
-noise of runs side by side; chgtol 1e-13 stopped the run at 2.6 µs. The device evaluations take
-85% of the run (65 of 76 s in that 60-cycle run), so the 5 minutes would need fewer transistors
-or fewer cycles. The switch and CMFB leaves keep Magic's netlist, which the sign-off extracts in
-each run, so that a slip drawn in the switch array reaches the switch row: the kit's match in
-`signoff extract` refuses a layout that differs from its schematic, and a reduced netlist of
-such a layout cannot be made.
+the kit's match, with the parallel fingers of one size as one instance of the kit's transistor with
+m fingers. One device of ng fingers would not do: in the kit's PSP model it has 37% less gate-drain
+capacitance than as many one-finger devices, while m gives the same currents and capacitances
+(tests/test_reduce.py). The loop bench read the same gain and margins to the last digit (61.141 dB,
+78.063 deg at tt). Alone on the machine, the modulator bench at ss_cold took 500 s against 789 s,
+and the leaves' settling bench 170 s, in runs with all three leaves reduced (the switch array's 53
+transistors to 15) before the switch and CMFB leaves went back to Magic's netlist; the power-down
+bench took 307 s at ss_cold with other runs beside it, on commit 02fc8d0. Merging the schematic's
+own MIM units, whose plate resistors each add a node, gained nothing on a 60-cycle run (79.5 s
+against 77.0 s), nor did a looser abstol (1e-10) or vntol (1e-4), each within the noise of runs
+side by side; chgtol 1e-13 stopped the run at 2.6 µs. The device evaluations take 85% of the run
+(65 of 76 s in that 60-cycle run), so the 5 minutes would need fewer transistors or fewer cycles.
+The switch and CMFB leaves keep Magic's netlist, which the sign-off extracts in each run, so that a
+slip drawn in the switch array reaches the switch row: the kit's match in `signoff extract` refuses
+a layout that differs from its schematic, and a reduced netlist of such a layout cannot be made.
+The clean-clone run of commit dbdb49c, with the merged OTA and integrator and the decision windows,
+took 1571 s on eight cores; its simulations added up to about 12,300 s, and the modulator bench
+took 1026 to 1201 s a corner in it.
