@@ -204,9 +204,10 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
        100 kHz and 69.0 dB at 1 MHz, and its image about half the clock rate 71.3 and 67.2 dB
        down. The AC bench, which reads the rejection at three differential output states (0 and
        +-135 mV, one DAC step of v1) and takes the worst, read 70.3 and 64.6 dB: 4.4 dB below the
-       transient at both frequencies, against the 3 dB asked. The transient also carries about
-       69 dB of tone that does not follow v1's state, where the AC bench reads 80.4 dB at a
-       balanced output. Not mended: the cause is not found, and the item is pending.
+       transient at both frequencies, against the 3 dB asked. With the tone on the analog supply
+       alone, the path that the AC bench models, the transient read 73.0 and 66.9 dB, within 3 dB
+       of the AC bench; the clock and DAC drivers' supply partly cancels that tone and carries
+       most of the image, which a frozen AC bench cannot show. Not mended, and pending.
      - ``make psrr-tran`` (README, Supply rejection); ``ota1_psrr`` at its three states; pending
        row ``psrr_cross_check``.
    * - F2
