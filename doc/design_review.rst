@@ -207,7 +207,9 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
        transient at both frequencies, against the 3 dB asked. With the tone on the analog supply
        alone, the path that the AC bench models, the transient read 73.0 and 66.9 dB, within 3 dB
        of the AC bench; the clock and DAC drivers' supply partly cancels that tone and carries
-       most of the image, which a frozen AC bench cannot show. Not mended, and pending.
+       most of the image, which a frozen AC bench cannot show. The AC bench read the same with
+       its switch drives held quiet, and lower with its loop equivalents open above DC. Not
+       mended, and pending.
      - ``make psrr-tran`` (README, Supply rejection); ``ota1_psrr`` at its three states; pending
        row ``psrr_cross_check``.
    * - F2

@@ -176,12 +176,14 @@ most of the image there, which a frozen AC bench cannot show, since it comes fro
 with the alternating pattern. In the transient the pattern holds v1 at -135 mV in every other cycle
 and near zero in the others; fitted separately, the samples of each state read 71.3 dB and 68.7 dB
 at 100 kHz, while the AC bench, in phi1, reads 80.4 dB at a balanced output, 70.8 dB at -135 mV and
-72.5 dB at +135 mV (its deck from that run, rerun with each state printed). So the transient also carries a part that does not follow v1's state. The AC
-bench is not mended, and the disagreement with both supplies stands on the pending list
-(`psrr_cross_check`). Since the AC bench reads lower than both the tone and its image, its row is
-the stricter of the two. An earlier run, on the schematic netlists with the earlier clock generator
-and no record of its commit, read 84.5 dB and 77.2 dB for the tone against 72.8 and 68.8 dB on the
-AC bench.
+72.5 dB at +135 mV (its deck from that run, rerun with each state printed). So the transient also
+carries a part that does not follow v1's state. The AC bench read the same with its switch drives
+held quiet (70.2 and 64.4 dB), and lower, 66.3 and 64.4 dB, with its 59 kohm loop equivalents open
+above DC (`doc/failures.md`, Rejection cross-check). The AC bench is not mended, and the
+disagreement with both supplies stands on the pending list (`psrr_cross_check`). Since the AC bench
+reads lower than both the tone and its image, its row is the stricter of the two. An earlier run,
+on the schematic netlists with the earlier clock generator and no record of its commit, read 84.5
+dB and 77.2 dB for the tone against 72.8 and 68.8 dB on the AC bench.
 
 ## Crossings
 
@@ -226,13 +228,14 @@ time, Modulator bench resolution). The two steps of this run:
   0.03% (0.6191 against 0.6193 mW), wake-up, DOUT hold and setup within 0.03%, and the smallest
   decision-to-phi2d margin 3.59 against 4.03 ns.
 
-The whole `.ci/run` took 1571 s on eight cores, inside the 30 minutes that CI is given there
-(2168 s for commit 2eda232); one other simulation, the reference run above, shared the machine
-for its first 17 minutes. Its simulations add up to about 12,300 s (12,043 s for the rows and
-232 s for the planted faults), so at this run's speed for each simulation a machine with two
-cores would need about 100 minutes for them, inside CI's 120-minute limit there with little
-room; here each simulation shared the machine with up to seven others and ran slower than
-alone (the power-down bench 430 s at ss_cold against 307 s beside three others).
+The whole `.ci/run` took 1571 s on eight cores for commit dbdb49c, inside the 30 minutes that CI
+is given there (2168 s for commit 2eda232); one other simulation, the reference run above, shared
+the machine for its first 17 minutes. A second clean-clone run, on commit dbf6c06 (the same
+circuits and benches, with documents changed), had the machine to itself and took 1192 s, with
+the modulator bench at 957 s at ss_cold (840 to 891 s at the other corners) and the power-down
+bench at 434 s. Its simulations added up to 9,407 s for the rows, so at that speed for each
+simulation a machine with two cores would need about 80 minutes for them, inside CI's 120-minute
+limit there.
 
 ## Ports
 

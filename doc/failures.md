@@ -365,4 +365,22 @@ slip drawn in the switch array reaches the switch row: the kit's match in `signo
 a layout that differs from its schematic, and a reduced netlist of such a layout cannot be made.
 The clean-clone run of commit dbdb49c, with the merged OTA and integrator and the decision windows,
 took 1571 s on eight cores; its simulations added up to about 12,300 s, and the modulator bench
-took 1026 to 1201 s a corner in it.
+took 1026 to 1201 s a corner in it. The run of commit dbf6c06, with the machine to
+itself, took 1192 s, its simulations 9,407 s, and the modulator bench 840 to 957 s a corner.
+
+## Rejection cross-check
+
+**The AC rejection bench and the switched integrator disagree by 4.4 dB.** With a 50 mV tone on
+both supplies, the transient of the switched first integrator under a fixed alternating DAC
+pattern read the tone 74.7 dB down at 100 kHz and 69.0 dB at 1 MHz, and ota1_psrr 70.3 and
+64.6 dB (`make psrr-tran` on commit 02fc8d0, tt). Three further runs looked for the cause. With
+the tone on one supply at a time, the analog supply gave 73.0 and 66.9 dB, within 3 dB of the
+AC bench, and the clock, DAC and line drivers' supply gave a tone of its own (79.4 and 80.3 dB)
+that partly cancels it, and most of the image about half the clock rate (71.4 dB). The AC bench
+with its switch drives held quiet read the same as with them following the supply (70.2 and
+64.4 dB), so it sees the analog path alone. With the 59 kohm loop equivalents open above DC, an
+open integrator like the transient's, it read 66.3 and 64.4 dB, further from the transient, so
+those resistors are not the cause. These AC runs were the bench's own deck from that run, edited
+and run by ngspice outside CI. The bench is not mended; the row's figure stays the lower of the
+two, and the disagreement is on the pending list.
+
