@@ -81,8 +81,12 @@ save v(clk) v(en) v(valid) v(dout) i(vdd) v(xdut.p2d) v(xdut.done) v(xdut.rst) @
 * before the integrators are released, each window runs at 1e-4 from 0.5 ns before the fall of
 * CLK, which ends phase 1 and fires LAT, until DONE rises, or for 12 ns if it does not; the rest
 * of each cycle runs at 2e-3. A stop condition that has fired is deleted before the run resumes.
+* DONE already high at a window's start (it should have fallen early in phase 1) would end the
+* window at once, so such a window runs its whole 12 ns, and the bench counts them.
 let tw = floor(twin0/per)*per + 3*per/4 - 0.5n
 let half = vhalf
+let windows = 0
+let held_windows = 0
 stop when time = $&tw
 run
 while tw < tend
@@ -90,7 +94,13 @@ while tw < tend
   delete all
   let tw2 = tw + 12n
   stop when time = $&tw2
-  stop when v(xdut.done) > $&half
+  let done_now = v(xdut.done)[length(v(xdut.done)) - 1]
+  let windows = windows + 1
+  if done_now > half
+    let held_windows = held_windows + 1
+  else
+    stop when v(xdut.done) > $&half
+  end
   resume
   option reltol=2e-3
   delete all
@@ -104,6 +114,8 @@ let idd = -i(vdd)
 * The bias unit stands for the OTA tails, whose devices are renumbered once the OTA is extracted.
 let ibias = -@n.xdut.xbias.xm1.nsg13_lv_pmos[ids]
 wrdata modulator.txt v(clk) v(en) v(valid) v(dout) idd v(xdut.p2d) v(xdut.done) v(xdut.rst) ibias
+echo "decision_windows = $&windows"
+echo "windows_opened_with_done_high = $&held_windows"
 echo "simulated = 1"
 .endc
 .end
