@@ -205,7 +205,7 @@ eight cores) and from runs alone or nearly alone on the machine:
 
 | Bench | CI run of dbdb49c, ss_cold | CI run, other corners | Alone or nearly |
 |---|---|---|---|
-| `modulator` | 1201 | 1026 to 1077 | 500 at ss_cold (all three leaves merged, before the decision windows); 760 at tt and 622 at ff_hot with the windows, beside 2 to 4 other runs |
+| `modulator` | 1201 | 1026 to 1077 | 873 at ss_cold alone on commit b871df2; 500 at ss_cold with all three leaves merged and before the decision windows; 760 at tt and 622 at ff_hot with the windows, beside 2 to 4 other runs |
 | `powerdown` | 430 | 346 to 364 | 307 at ss_cold, beside 3 other runs |
 | `integ1_settle` (leaves; parent) | 248; 262 | | 170 at ss_cold (leaves) |
 | `offset` (each of 10 samples, tt) | | 248 to 273 | |
@@ -219,11 +219,13 @@ time, Modulator bench resolution). The two steps of this run:
   13. `yarrin/reduce.py` merges the parallel fingers of the drawn OTA and of the flat integrator
   into one instance of the kit's transistor with m fingers, which simulates as the fingers do to
   the last digit (`tests/test_reduce.py`); the OTA's loop bench read 61.141 dB and 78.063 degrees
-  at tt before and after. The modulator bench at ss_cold went from 789 s to 500 s alone.
+  at tt before and after. The modulator bench at ss_cold went from 789 s to 500 s alone with all
+  three leaves merged.
 - The modulator bench runs at a relative tolerance of 2e-3, which left comparator inputs under
   about 3 mV undecided in a few cycles (3 at tt and 4 at ff_hot in the run of commit 2eda232). It
   now runs each decision window, from the fall of CLK until DONE rises, at 1e-4, and no decision
-  is skipped at any corner. Against a run of the whole bench at 1e-4 and trtol 1 at tt (commit
+  is skipped at any corner. The windows cost time: the bench took 873 s at ss_cold alone on
+  commit b871df2, with the switch and CMFB leaves back on Magic's netlist. Against a run of the whole bench at 1e-4 and trtol 1 at tt (commit
   02fc8d0, 47 minutes beside the CI run), the bench read the same mean (0.25), power within
   0.03% (0.6191 against 0.6193 mW), wake-up, DOUT hold and setup within 0.03%, and the smallest
   decision-to-phi2d margin 3.59 against 4.03 ns.

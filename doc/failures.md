@@ -324,6 +324,9 @@ both (0.23 and 0.22 before), and a smallest DONE-to-phi2d margin of 3.59 ns at t
 ff_hot (-0.63 ns at tt before): `signoff sim signoff/yarrin.toml modulator` at each corner on
 commits 02fc8d0 (tt) and 994d023 (ff_hot), 760 s and 622 s with other simulations beside them.
 A window of fixed length (12 ns at 1e-4) cost 61% more time on a 60-cycle run, and 7.5 ns 20%.
+The whole bench at ss_cold, alone on the machine on commit b871df2, took 873 s with the windows
+(267 windows, none opened with DONE high), against 500 s without them and with all three leaves
+merged.
 
 ## CI run time
 
