@@ -20,16 +20,16 @@ GMID := build/gmid/.done
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT := build/layout/yarrin_int1.gds
 PICTURE := doc/yarrin_int1_layout.png
-# Netlists that the benches simulate in place of Magic's extraction: the drawn OTA and the drawn
-# integrator extracted through the kit's match, with parallel fingers and MIM units merged
-# (yarrin/reduce.py). The switch and CMFB leaves keep Magic's own, which the sign-off extracts
-# in each run, so that a slip drawn in their layout reaches the benches. `make layout` remakes
-# the OTA's with the GDS; the integrator's is made apart, since the kit's match refuses a layout
-# that differs from its schematic, as a planted layout fault's does.
-REDUCED_OTA := build/reduced/yarrin_ota.spice
+# Netlists that the benches simulate in place of Magic's extraction: the three drawn leaves and
+# the drawn integrator, extracted through the kit's match, with parallel fingers and MIM units
+# merged (yarrin/reduce.py). `make layout` remakes the leaves' with the GDS, so a slip drawn in a
+# leaf reaches every bench, and the kit's match refuses one that no longer matches its schematic.
+# `make gds` draws the layout alone, for the checks of the drawn integrator, which judge a layout
+# whatever it holds.
+REDUCED_LEAVES := build/reduced/yarrin_ota.spice build/reduced/yarrin_int1_sc.spice build/reduced/yarrin_cmfb.spice
 REDUCED_INT1 := build/reduced/yarrin_int1.spice
 
-.PHONY: all build venv gmid coefficients layout picture test check modulator crossings psrr-tran clean
+.PHONY: all build venv gmid coefficients layout gds picture test check modulator crossings psrr-tran flow datasheet clean
 
 all: build modulator
 
@@ -59,7 +59,9 @@ $(SEQ_CELLS): $(SEQ_JSON) $(VENV)/.done yarrin/gatenetlist.py
 		--top yarrin_sequencer --ports "clk en bias_en int_reset valid VDD VSS"
 
 # First integrator layout, drawn from the script on the kit's PCells
-layout: $(LAYOUT) $(REDUCED_OTA)
+layout: $(LAYOUT) $(REDUCED_LEAVES)
+
+gds: $(LAYOUT)
 
 $(LAYOUT): layout/yarrin_int1.py layout/pcells.py $(VENV)/.done
 	$(PY) layout/yarrin_int1.py
@@ -100,6 +102,15 @@ crossings: build
 
 psrr-tran: build
 	$(SIGNOFF) sim $(CROSSINGS) psrr_tran ota1_psrr --corner tt --samples 0 -j $(JOBS) --out build/psrr_tran
+
+# Sequencer through the kit's OpenROAD flow, as the sequencer_flow bench runs it
+flow: venv
+	bash flow/run.sh
+
+# Datasheet plots and the model's overload figures, from a sign-off run's folders
+RUN ?= build/signoff/yarrin
+datasheet: venv
+	$(PY) -m yarrin.datasheet $(RUN)
 
 test: build
 	$(PY) -m pytest -q tests

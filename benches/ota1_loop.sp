@@ -108,6 +108,7 @@ set tvname = .tv
 set pvdss = ".nsg13_lv_pmos[vdss]"
 set nvdss = ".nsg13_lv_nmos[vdss]"
 set phases = ( phi1 phi2 reset_phi1 reset_phi2 )
+set ext = .txt
 set sel1 = ( 1 0 1 0 )
 set sel2 = ( 0 1 0 1 )
 set seld = ( 0 1 0 1 )
@@ -170,6 +171,8 @@ foreach phase $phases
   let t = ($vplot$tvname*ti - 1)/($vplot$tvname + ti + 2)
   let tdb = db(t)
   let tph = cph(t)*180/pi
+  * each phase's loop gain kept for the datasheet
+  wrdata loop_$phase$ext tdb tph
   alter itp acmag = 0
   alter itm acmag = 0
   * Only the reset phases, whose switches short the outputs, may have a differential loop gain

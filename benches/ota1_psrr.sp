@@ -115,6 +115,8 @@ set sel2 = ( 0 1 )
 set seld = ( 0 1 )
 * differential output states: zero and one DAC step of the first integrator either way
 set states = ( 0 -0.135 0.135 )
+set ext = .txt
+set curve = 1
 set k = 1
 foreach phase $phases
   alter vsel1 dc = $sel1[$k]
@@ -162,6 +164,11 @@ foreach phase $phases
   meas ac rmin min rej from=1 to=1meg
   meas ac r1m find rej at=1meg
   meas ac r100k find rej at=100k
+  * each curve kept for the datasheet
+  wrdata psrr$curve$ext rej
+  echo rejection curve psrr$curve$ext is $phase at $state V
+  let next = $curve + 1
+  set curve = $&next
   if rmin < $rphase
     set rphase = $&rmin
   end

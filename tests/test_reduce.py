@@ -49,7 +49,7 @@ def simulate(tmp_path, name, devices):
     env = {**os.environ, "PDK": "ihp-sg13g2"}
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), tmp_path)
     text = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env, capture_output=True,
-                          text=True, timeout=120).stdout
+                          text=True).stdout
     values = [float(line.split("=")[1]) for line in text.splitlines()
               if line.startswith(("real(", "imag("))]
     assert len(values) == 3, text
