@@ -18,8 +18,9 @@ Yarrin modulator: wake-up from power-down and +0.15 V DC conversion
 .model seqrtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/yarrin_sequencer.vvp"]
 * One threshold: a band between two would pass X, and Verilog counts 0 to X and X to 1 as two
 * rising edges. With a 20 ps delay the run stopped with a time step too small at a CLK edge at
-* ss_cold once the leaves were extracted; 200 ps, a slow cell's delay, runs through.
-.model seqin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=200p fall_delay=200p)
+* ss_cold once the leaves were extracted, and with 200 ps it stopped at ff_hot, 10.3 us in, once
+* their fingers were merged; 300 ps, a slow cell's delay, runs through.
+.model seqin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=300p fall_delay=300p)
 .model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .subckt yarrin_sequencer clk en bias_en int_reset valid VDD VSS
 ain [clk en] [clk_d en_d] seqin

@@ -13,12 +13,14 @@ Yarrin power-down: sequencer on the kit's cells, clock stopped low in one copy a
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=195.3125n
-.param tramp=50n ten=0.2u toff=2u tstop=4u
+.param tramp=100n ten=0.2u toff=2u tstop=4u
 .param ncycles={floor(toff/period + 0.5) + 4}
 
 * Supplies: one a copy, so each current is seen alone
 * Both ramp up from zero with EN low, as at power-on. Started at the full supply, the operating
-* point of the two copies failed every gmin and source step.
+* point of the two copies failed every gmin and source step. With the leaves' merged netlists a
+* 50 ns ramp stopped the run at ss_cold with a time step too small 42 ns in, and 100 ns runs
+* through with the same current (7.79 nA).
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
 Vddb vddb 0 pwl(0 0 {tramp} {vdd})
 

@@ -281,3 +281,10 @@ def test_read_states_refuses_short_or_garbled(tmp_path):
         model_bench.read_states(path, 2)
     with pytest.raises(model_bench.BenchError, match="missing"):
         model_bench.read_states(tmp_path / "none.txt", 2)
+
+
+def test_a_faint_tone_is_read_at_its_own_bin(tmp_path):
+    # at -100 dBFS the flicker noise near DC is larger than the tone
+    analysis, _ = model_bench.tone_run(tmp_path, ".OTA1_FLICKER_V2(1e-11)", VREF, amplitude_dbfs=-100)
+    assert analysis.tone_hz == pytest.approx(47 * 5.12e6 / 2 ** 16)
+    assert analysis.sndr_db < 0

@@ -452,7 +452,8 @@ def tone_run(folder, overrides, vref, amplitude_dbfs=TONE_DBFS, cycles=TONE_CYCL
     run = run_model(folder, overrides, [f"+amplitude={amplitude!r}", f"+bin={TONE_BIN}", f"+fft={cycles}",
                                         f"+cycles={cycles}", "+record=record.txt"], name)
     bits = sndr.read_record(run / "record.txt", cycles)
-    return sndr.analyse(bits), bits
+    # the tone is named, since at low levels the largest bin in band can be flicker noise
+    return sndr.analyse(bits, tone_hz=TONE_BIN / (cycles * PERIOD)), bits
 
 
 def read_states(path, cycles):

@@ -57,10 +57,6 @@ XLOAD vdd 0 inp inn outp outm refp refn vcmi vg2 vg2 vcm vcm p1 p1b p1d p1db p2 
 Rvg2 vg2 vcmi 1k
 Vlat lat 0 0
 XCOMP vdd 0 outp outm vcm vcm vcm p2 p2b lat cbit cdecp cdecm cdone yarrin_comp
-Rdsp vcm dsp1 1G
-Ldsp dsp1 xcomp.sump 1T
-Rdsm vcm dsm1 1G
-Ldsm dsm1 xcomp.summ 1T
 
 * bench-only DC paths, open from 1 Hz up, as on the loop-gain bench
 Bshp shp 0 V=v(outp)-v(vcm)+v(vcmi)
@@ -89,14 +85,11 @@ alter vtm acmag = 0.5
 alter vtm acphase = 180
 ac dec 20 1 3g
 let tv = -(v(vgp)-v(vgm))/(v(ginp)-v(ginm))
-let tvdb = db(tv)
 let adb = db((v(outp)-v(outm))/(v(ginp)-v(ginm)))
 meas ac gain_db find adb at=100
-meas ac loop_db find tvdb at=100
-* At 100 Hz the gates draw nothing, so the voltage injection alone gives the loop gain there.
-let beta = 10^((loop_db - gain_db)/20)
+meas ac gain_1mhz_db find adb at=1e6
 set gain_text = $&gain_db
-set beta_text = $&beta
+set gain_1mhz_text = $&gain_1mhz_db
 set vplot = $curplot
 alter vtp acmag = 0
 alter vtm acmag = 0
@@ -111,13 +104,18 @@ let tdb = db(t)
 let tph = cph(t)*180/pi
 alter itp acmag = 0
 alter itm acmag = 0
+* The feedback factor is the loop gain over the OTA's gain. The voltage injection alone leaves out
+* the input pair's gate capacitance (0.775 against 0.540 at tt), and below 100 kHz the bench's DC
+* paths pull the current injection down, so the ratio is read at 1 MHz, where it is flat.
+meas ac loop_1mhz_db find tdb at=1e6
+let beta = 10^((loop_1mhz_db - $gain_1mhz_text)/20)
 meas ac ugf when tdb=0 fall=1 from=1e3
 meas ac phu find tph at=ugf
 meas ac ph1k find tph at=1e3
 let pm = 180 + phu - 360*floor((ph1k+180)/360)
 let ugf_mhz = ugf/1e6
 echo dc_gain_db = $gain_text
-echo beta = $beta_text
+echo beta = $&beta
 echo loop_ugf_mhz = $&ugf_mhz
 echo phase_margin_deg = $&pm
 
@@ -130,7 +128,13 @@ set filetype = ascii
 write noise.raw
 
 * full DAC reversal at 100 ns: the largest step of the output in phase 2
+* The 1 TH of the DC paths over the first time steps of a transient stopped it at ss_hot with a
+* time step too small, so they are shorted here: 1 Gohm across each Cf1 is still 6 ms of time
+* constant, far beyond the 250 ns of the run.
 alter vtp acmag = 0
+alter ldcp = 1n
+alter ldcm = 1n
+alter lservo = 1n
 tran 0.05n 250n 90n
 let vod = v(outp) - v(outm)
 wrdata step.txt vod

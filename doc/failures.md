@@ -387,3 +387,43 @@ those resistors are not the cause. These AC runs were the bench's own deck from 
 and run by ngspice outside CI. The bench is not mended; the row's figure stays the lower of the
 two, and the disagreement is on the pending list.
 
+
+## Behavioural model and its benches
+
+**The OTA's noise rose as 1/f² below 1 kHz.** The first .noise of OTA1 in its frozen phase-2
+network read 190 µV/√Hz at the output at 1 Hz and gave 230 µV rms per sample. Most of it was
+the shot noise of the input pair's gate current (the PSP sources igs and igd), which integrates
+on the summing node's capacitors without bound once the switches are frozen, and behind it the
+noise of the off switches that L4 of the design review warned of. The model bench now sums the
+OTA's own devices only, less their gate-current sources, and books the gate current apart as the
+charge that it adds in one period (0.35 µV rms at tt, against 102 µV of kT/C). The white part of
+the sampled noise is integrated from 1 kHz up, as a power law between the sweep's points, after
+the fitted flicker part is taken out: 56 µV rms at tt, where a trapezoid over the whole sweep had
+given 89 µV.
+
+**Voltage injection alone put the loop crossover too high.** With a voltage source at each OTA
+input the phase-2 loop gain crossed 0 dB at 58 MHz at tt, against 42.7 MHz from the loop bench's
+voltage and current injection, so the model's settling time constant was 27% short. The model
+decks now use both injections for the crossover and the voltage injection alone at 100 Hz, where
+the gates draw nothing, for the feedback factor.
+
+**The slew rate read the capacitive kick.** The steepest slope of the output after a full DAC
+reversal was 330 V/µs at tt, since the step first couples through Cs1 and Cf1 and throws the
+output 0.26 V against the step before the OTA moves. The figure is now the steepest slope after
+that turning point, 30.5 V/µs at tt, where the input pair is still overdriven.
+
+**The comparator staircase took 279 s at tt.** With the integrators' switch arrays on the phase
+lines and a 44-cycle staircase the comparator deck was most of the model bench. Wire-sized
+capacitors now stand for the switch gates on the phase lines, which set the edges and not the
+threshold, and the staircase runs 16 cycles of 10 µV, widened four times over (up to three
+staircases) if the threshold lies outside it. That run takes about 50 s at tt.
+
+**The model's bias skipped its start-up on every wake-up after the first.** The sequencer bench
+found that the block that stamped the bias enable's rise and the block that compared against it
+ran in the same time step in the wrong order, so `bias_ok` rose with the enable. One block now
+does both.
+
+**The transistor DC run stopped at tt with a time step too small.** On Magic's netlists of the
+switch and CMFB leaves, the model_dc transistor run stopped at 43.9 µs (node vcm), where the
+modulator bench with the same settings had run through. With the merged leaves it ran to the end
+(mean_error 0.00012 at tt, run by hand).
