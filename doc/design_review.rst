@@ -36,7 +36,8 @@ reading of the plan (S1 and S2); they were checked against the design as built.
      - Serious
      - Noise budget rebuilt from the simulated loop, sampled thermal and flicker OTA noise, and kT/C
        with the top-plate parasitic.
-     - ``model.sndr_db`` with noise from .noise (model not built yet, pending).
+     - Row ``sndr`` at every corner: the model with its kT/C and OTA noise estimated from .noise
+       at the corner (``model.sndr_db``).
    * - R4
      - Summing capacitors that sample like Cs1 add a cycle of delay (mean 0.17 for +0.15 V); the
        DAC could switch before the comparator has decided.
@@ -72,20 +73,22 @@ reading of the plan (S1 and S2); they were checked against the design as built.
      - Serious
      - Raw EN low gates the bias enable and VALID off at once; the count and VALID clear
        synchronously from the synchronised EN.
-     - ``tests/rtl/tb_sequencer.sv`` (100 ns pulse); pulses of 0.1 to 2 ns at random phases go in
-       the sequencer bench (not built yet, pending).
+     - The sequencer bench (``tests/rtl/tb_sequencer.sv``, row ``sequencer_failures``): 48 EN
+       pulses of 0.1 to 100 ns at seeded phases, low while converting and high in power-down.
    * - R9
      - Flops start at random when VDD ramps with EN high; VALID can rise before any reset.
      - Serious
      - EN must be low while VDD ramps (port table); EN low clears the synchroniser.
-     - Power-up case in ``tests/rtl/tb_sequencer.sv``; Icarus reset test in the sequencer bench
-       (pending). A power-on clear inside the macro is not planned.
+     - Start from unknown flops in ``tests/rtl/tb_sequencer.sv``; the Icarus reset test
+       ``tests/rtl/tb_sequencer_reset.sv`` (row ``sequencer_unknown``). A power-on clear inside the
+       macro is not planned.
    * - R10
      - A 200-cycle mean carries a window term of up to 0.0125, so a perfect model misses 0.02 in
        2.6% of cases.
      - Serious
      - Each mean is corrected by its own first-integrator state change over the window.
-     - ``model_dc.mean_error`` (model not built yet, pending).
+     - Row ``model_agreement`` (``model_dc.mean_error``), which prints both raw and both corrected
+       means.
    * - R11
      - Twelve to sixteen long transients with ngspice's default threads took 30 to 40 minutes.
      - Serious
@@ -112,7 +115,8 @@ reading of the plan (S1 and S2); they were checked against the design as built.
      - v2 reaches 11 full scales at 0.9 of full scale DC; no overload recovery was planned.
      - Minor
      - The selection reports the largest DC input that keeps every swing in range.
-     - ``doc/coefficients.md``; the 1.2 FS recovery run comes with the model (pending).
+     - ``doc/coefficients.md``; the model's 1.2 FS overload and recovery, and its largest stable
+       input against the selection's, from ``make datasheet`` (datasheet, Overload).
    * - R16
      - The power sum was misstated and switch lines were undercounted.
      - Minor
@@ -125,8 +129,8 @@ reading of the plan (S1 and S2); they were checked against the design as built.
      - Serious
      - Raw EN low clears the synchroniser asynchronously; it is released through CLK. The bias
        enable and VALID are gated by its output, and the count clears while it is low.
-     - ``tests/rtl/tb_sequencer.sv`` (stopped clock and 100 ns pulse); both cases go in the
-       sequencer bench when it is built.
+     - The sequencer bench (``tests/rtl/tb_sequencer.sv``): CLK stopped low and high with EN low,
+       and short EN pulses; the planted fault ``sequencer_sync_no_async_clear`` is caught there.
    * - S2
      - The plan did not say which CLK level phi1 follows. With phi1 high while CLK is low, DOUT
        changes a few ns after the rising CLK edge, so a host sampling on that edge has no hold
@@ -180,21 +184,26 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
      - A short EN pulse or EN low with CLK stopped.
      - Serious
      - Built in the sequencer already (S1).
-     - ``tests/rtl/tb_sequencer.sv``; the sequencer bench's cases (not built yet, pending).
+     - The sequencer bench's cases (row ``sequencer_failures``).
    * - L4
      - With the switches frozen, an off switch at ff_hot is a few megohms from the virtual ground,
        and its noise would be booked as OTA flicker noise.
      - Serious
-     - The loop figures are read where the off switches do not matter. The model will read the
-       OTA noise from the OTA's own devices and kT/C from the sampling network.
-     - The model bench (not built yet, pending).
+     - The loop figures are read where the off switches do not matter. The model bench reads the
+       OTA noise from the OTA's own devices, less the shot noise of their gate current, which a
+       frozen virtual ground integrates without bound and which is booked apart as one period's
+       charge, and kT/C from the sampling network in phase 1.
+     - ``model.ota1_noise_estimate_*`` and ``model.ktc_noise_estimate_*`` at every corner;
+       ``doc/failures.md``, Behavioural model and its benches.
    * - L5
      - Reference droop, the offset bench's first-bit leak term, and the model's range and
        hysteresis.
      - Minor
      - The offset bench averages both DAC-pattern polarities. The droop, range and hysteresis go
        in the model.
-     - Row ``input_offset`` (``offset.leak_mv`` prints the polarity term); the model (pending).
+     - Row ``input_offset`` (``offset.leak_mv`` prints the polarity term); the model's reference
+       droop, clipping range (``model.ota_range_v``) and comparator hysteresis
+       (``model.comp_hysteresis_mv``).
    * - F1
      - ``ota1_psrr`` reads an AC equivalent with 59 kohm across each Cf1, and no run showed that
        the switched integrator rejects the supply as the equivalent does.
@@ -234,3 +243,53 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
        saturation at those crossings, for 1.2 dB of gain (57.3 dB at ss_hot).
      - ``ota1_loop`` and ``integ1_settle`` at every corner on the extraction, and the crossing
        run.
+
+Review of the model, its benches, the sequencer bench and the flow
+------------------------------------------------------------------
+
+The behavioural model, the model benches, the SNDR script, the sequencer bench and the flow script
+were read against the circuit netlists by a reviewer who had no part in them, with small Icarus and
+Python runs of their own. The model's equations were worked through against the charge transfer of
+both integrators, and the faults below were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At -100 dBFS the largest bin in band is flicker noise at 234 Hz, so the SNDR script took it
+       for the tone and refused it as out of band, and the datasheet's level sweep stopped.
+     - Serious
+     - The model's runs name their tone's bin.
+     - ``tests/test_model_bench.py`` (a -100 dBFS tone over flicker noise).
+   * - M2
+     - The feedback factor read from the voltage injection alone, Cf/(Cf + Cs + Cp), leaves out the
+       input pair's gate capacitance: 0.775 at tt, where the loop gain over the OTA's gain reads
+       0.540. The OTA noise referred to the input came out 30% high in amplitude.
+     - Minor
+     - The feedback factor is the loop gain over the OTA's gain at 1 MHz, where the ratio is flat.
+     - ``model.ota1_beta`` and ``model.ota2_beta`` at every corner.
+   * - M3
+     - The planted CF2 slip reaches the SNDR row only through v2's clipping: without it the loop
+       would still give about 79 dB, and at tt the miss was 0.1 dB on one noise seed.
+     - Minor
+     - The patch says so. The fault's catch is read from the CI log at every corner.
+     - ``[[fault]]`` ``cf2_units_dropped`` (``spec:sndr``).
+   * - M4
+     - The transistor half of model_dc is over the plan's 5 minutes at ss_cold, and the pending
+       list did not say so.
+     - Minor
+     - Listed with the other long benches.
+     - Pending row ``bench_run_time``; README, Run time.
+   * - M5
+     - The flow's own report counts of slew, capacitance and fan-out violations are not read by
+       the flow script; a violation there would pass unseen.
+     - Minor
+     - Not mended: the rows ask for routing violations and slack, which the script reads. The
+       counts were 0 in the run that was read.
+     - ``build/flow/logs`` of each run.

@@ -182,10 +182,14 @@ def wake_plot(run, vdd=1.2):
         logic.text(-1.5, 1.3 * offset + 0.3, name.upper() if name != "rst" else "RESET", fontsize=7)
     logic.set_yticks([])
     logic.set_title("Wake-up on transistors, tt: EN, integrator reset and VALID")
+    # supply current averaged over each clock period, from the rising edges
     time, current = data["idd"]
-    supply.plot(time * 1e6, current * 1e3, linewidth=0.5)
+    edges = crossings(*data["clk"], vdd / 2, +1)
+    means = [np.trapezoid(current[(time >= a) & (time < b)], time[(time >= a) & (time < b)]) / (b - a)
+             for a, b in zip(edges[:-1], edges[1:])]
+    supply.step(edges[:-1] * 1e6, np.array(means) * 1e3, where="post", linewidth=0.9)
     supply.set_xlabel("Time (us)")
-    supply.set_ylabel("Supply current (mA)")
+    supply.set_ylabel("Supply current, cycle mean (mA)")
     supply.grid(True, linewidth=0.3)
     save(figure, "wake_up.png")
     en = crossings(*data["en"], vdd / 2, +1)

@@ -31,8 +31,10 @@ TONE_CYCLES = 2 ** 16
 TONE_BIN = 47
 TONE_DBFS = -6.0
 DC_INPUT = 0.15
-DC_START = 8
-DC_CYCLES = 200
+# The corrected means do not depend on the window's length, so 100 cycles from the fourth edge after
+# the release serve, and keep the transistor run near the plan's 5 minutes at ss_cold.
+DC_START = 4
+DC_CYCLES = 100
 # Phase 2 lasts about 97 ns less the non-overlap and the delayed phase; the model settles over 90 ns.
 SETTLE_NS = 90.0
 REF_OHM = 100.0

@@ -6,7 +6,7 @@ Comparator threshold: a staircase of inputs up and down, for offset and hysteres
 .param tclk=100n
 .param tin={tclk - period/4}
 .param steps=12
-.param cycles={2*steps + 4}
+.param cycles={2*steps + 3}
 .param tstop={tclk + cycles*period + 30n}
 .param step=5u
 .param tfall={tclk + period/2}
@@ -22,16 +22,12 @@ Rcm vcm_s vcm 100
 Ccm vcm 0 10n
 
 * Clock and bias enable
+* The receivers and line drivers of yarrin_buf are left out: the clock generator takes the clock
+* and the bias enable straight from the drivers, and the bit's load is the DOUT driver's gate.
 Vclk clk_s 0 pulse(0 {vdd} {tclk} 0.5n 0.5n {period/2 - 0.5n} {period})
-Rclk clk_s clk 50
+Rclk clk_s clki 50
 Vben ben_s 0 pwl(0 0 {tramp} {vdd})
-Rben ben_s beni 2k
-Ven en_s 0 0
-Ren en_s en 50
-Vrst rst_s 0 0
-Rrst rst_s rsti 2k
-Vval val_s 0 0
-Rval val_s validi 2k
+Rben ben_s ben 2k
 
 * Staircase
 * From the third cycle the differential input climbs by 2 step a cycle, from -steps x step to
@@ -55,11 +51,10 @@ XC2P v2p 0 cap_cmim w=16.3u l=16.3u
 XC2M v2m 0 cap_cmim w=16.3u l=16.3u
 
 * Blocks under test
-XBUF vdd 0 clk en clki eni beni ben benb rsti rst rstb bit dout validi valid yarrin_buf
 XCLK vdd 0 clki ben p1 p1b p1d p1db p2 p2b p2d p2db lat yarrin_clkgen
 XCOMP vdd 0 v1p v1m v2p v2m vcm p2 p2b lat bit decp decm done yarrin_comp
 XDAC vdd 0 decp decm done p2d dp dpb dn dnb yarrin_dac
-Cdout dout 0 50f
+XWBIT bit 0 cparasitic c=10f
 
 * Phase and reference line loads
 * The integrators' switch gates load these lines in the macro. They set edge rates, not the
@@ -93,9 +88,9 @@ Rpace pace 0 1k
 .option rshunt=1e12 reltol=1e-4
 .tran 0.5n {tstop}
 .control
-save v(clk) v(bit) v(stair)
+save v(clki) v(bit) v(stair)
 run
-wrdata threshold.txt v(clk) v(bit) v(stair)
+wrdata threshold.txt v(clki) v(bit) v(stair)
 echo staircase recorded
 .endc
 .end

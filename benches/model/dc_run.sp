@@ -3,9 +3,10 @@ Yarrin modulator on transistors: +0.15 V DC from the integrators' release, for t
 
 .param period=195.3125n vin=0.15
 .param ten=0.5u
-* EN rises on the same edge as in the model's bench, and the record runs to the 208th cycle after
-* the release (2 to synchronise, 26 held in reset).
-.param tstop={ten + 241*period}
+* EN rises on the same edge as in the model's bench. The integrators are released at about 30.3
+* periods (2 edges to synchronise, 26 held in reset), and the record runs two periods past the
+* 104th edge after the release.
+.param tstop={ten + 134*period}
 
 * Sequencer as RTL in Icarus, behind bridges that switch like a cell output
 .model seqrtl d_cosim simulation="ivlng" sim_args=["seq.vvp"]
