@@ -293,3 +293,11 @@ both integrators, and the faults below were shown.
      - Not mended: the rows ask for routing violations and slack, which the script reads. The
        counts were 0 in the run that was read.
      - ``build/flow/logs`` of each run.
+
+Two parts of the plan were changed after its review, for the run time. model_dc compares its
+means over 100 cycles from the fourth rising edge after the integrators' release, not over the 200
+cycles after VALID: each mean is corrected by its own first-integrator change, which takes the
+window's length out of the figure, and over 200 cycles its transistor half took 742 s at ss_cold.
+All three drawn leaves are simulated from netlists that ``make layout`` extracts through the kit's
+match and merges, so a slip drawn in a leaf that no longer matches its schematic is refused there
+(the planted ``sampling_gate_phase_drawn``) rather than read by the switch row.

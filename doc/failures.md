@@ -427,3 +427,44 @@ does both.
 switch and CMFB leaves, the model_dc transistor run stopped at 43.9 µs (node vcm), where the
 modulator bench with the same settings had run through. With the merged leaves it ran to the end
 (mean_error 0.00012 at tt, run by hand).
+
+**The model decks stopped at ss_hot with a time step too small.** The slew transient of the
+phase-2 decks stopped at once (0.2 and 0.5 ps in) at ss_hot, with the second and then the first
+integrator. Their DC paths run through 1 TH, which over the first time steps of a transient gives
+the matrix a term of about 1e24. The decks short the inductors before the transient, which leaves
+1 Gohm across each Cf, 6 ms of time constant against a 250 ns run.
+
+## Run time with the model
+
+**The whole run took 30.1 minutes on eight cores.** With the model and model_dc benches at every
+corner, the CF2 fault rerunning the model bench at every corner, and the leaves of the first
+integrator on Magic's netlists, the first clean-clone run (commit 8c2f746) stopped three benches
+with a time step too small and would have run over 30 minutes. All three drawn leaves now come
+merged (`yarrin/reduce.py`), which took the power-down bench from about 430 s to 320 s a corner in
+CI and the modulator bench at ss_cold from 873 s to 770 s beside one or two other runs. The merged
+switch array then stopped the modulator bench at ff_hot (10.3 µs, node vcm, at the sequencer's
+bridge) and the power-down bench at ss_cold (42 ns into the supply ramp). The sequencer's input
+bridge now switches 300 ps after its input rather than 200 ps, and the power-down bench ramps its
+supplies over 100 ns rather than 50 ns, with the same current at ss_cold (7.79 nA). Runs of three
+variants each at the failing corner ran through: a 4 ns step limit (610 s), the 300 ps bridge (615 s)
+and a relative tolerance of 1.5e-3 (660 s) for the modulator bench; the 100 ns ramp (256 s) and a
+relative tolerance of 5e-4 (294 s) for the power-down bench. The run of commit 323a75d with these
+changes met every row and took 1804 s, of which the row simulations took 11,026 s together and the
+faults 258 s, the model bench running its four corners two at a time under the CF2 fault.
+
+**A started bias in the offset bench moved its figure.** Starting the offset bench with the supply,
+the bias enable and the integrators' reset already up, and releasing after 2.5 periods instead of
+12.5, would have taken 45% off its ten runs. On three mismatch samples it read a first-bit leak
+term of -8.3 to -8.9 mV, against -0.04 to -0.07 mV after the bias start, since the common-mode
+feedback's capacitors start from the operating point and not from their clocked state. The bench
+keeps its bias start.
+
+**The comparator staircase without the pad drivers gained little.** Without yarrin_buf the
+staircase of 16 cycles took 48 to 59 s at tt and 63 s at ss_cold with the same thresholds, against
+60 s in the CI run. It now also runs one cycle fewer, since its last cycle read nothing.
+
+**The model's DC agreement over 200 cycles took 742 s at ss_cold.** The transistor half of
+model_dc ran 241 cycles, from the power-down to the 208th edge after the release, and took 742 s at
+ss_cold in the CI run of commit 323a75d. The two means are compared after each is corrected by its
+own first-integrator change, which takes out the window's length, so the window is now 100 cycles
+from the fourth edge after the release, 134 cycles in all.

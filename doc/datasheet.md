@@ -1,0 +1,230 @@
+# Yarrin datasheet
+
+Yarrin is a second-order, single-bit, switched-capacitor delta-sigma modulator for IHP SG13G2. It
+digitises the differential output of a resistive bridge with ±0.6 V full scale into a bitstream at
+5.12 MHz. With an oversampling ratio of 128 the signal band is 20 kHz, where the model gives an SNDR
+of 81.4 dB for a -6 dBFS tone at its worst corner. The macro runs from one 1.2 V supply over -40 to
+105 °C, takes its ±0.3 V reference and its mid-supply VCM from outside, and has an enable pin: EN low
+powers it down to 1.3 µA at worst (1.32 V, 105 °C), and after EN rises VALID tells the host when the
+bitstream can be decimated. A sinc3 decimator behind the bitstream is not part of the macro.
+
+Every figure below comes from the clean-clone CI run of commit 49e4919 (2026-12-24), which runs
+`signoff run` on `signoff/yarrin.toml` and `signoff/yarrin_int1.toml`, unless it names another run.
+The plots come from that run's folders through `yarrin/datasheet.py` (`make datasheet`).
+
+## Key figures
+
+| Parameter | Value | Condition | Source |
+|---|---|---|---|
+| SNDR, -6 dBFS at 3.67 kHz, 20 kHz band | 81.4 dB | worst corner (ff_hot) | model |
+| Peak SNDR | 83.0 dB | -3 dBFS, ff_hot | model |
+| Dynamic range | 88 dB | ff_hot, extrapolated from -100 to -40 dBFS | model |
+| Supply power while converting | 0.618 mW | tt | transistors |
+| Enable to VALID | 16.35 µs | every corner | transistors |
+| Power-down current, CLK stopped | 1.31 µA | ff_hot (1.32 V, 105 °C) | transistors |
+| Input-referred offset, untrimmed | -0.18 mV mean, 0.37 mV sigma | 10 mismatch samples, tt | transistors |
+| Bitstream mean for +0.15 V DC | 0.25 | every corner | transistors |
+
+"Transistors" means the whole macro in ngspice with the three drawn leaves of the first integrator
+as their extractions and the other blocks as schematics with estimated wire loads. "Model" means the
+real-number model of `model/yarrin_model.sv` with its parameters simulated at the same corner by the
+model bench. Its kT/C and OTA noise are estimates from .noise with the switches frozen in one phase,
+since ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V analog and logic supply |
+| INP, INN | input | differential input about VCM, ±0.6 V full scale |
+| REFP, REFN | input | reference, VCM ± 0.3 V |
+| VCM | input | VDD/2, for the output common mode and the bottom plates |
+| CLK | input | 5.12 MHz, 50% duty cycle, VSS to VDD |
+| EN | input | enable, asynchronous; low for power-down, and low while VDD ramps |
+| DOUT | output | bitstream, 1 for positive full scale |
+| VALID | output | high once the bitstream is valid after EN rises |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 105 | °C |
+| CLK frequency (duty cycle 50%) | | 5.12 | | MHz |
+| CLK and EN edges, from a driver on VDD | | 0.5 | | ns |
+| Reference REFP - REFN | | 0.6 | | V |
+| Reference and VCM source, as simulated | | 100 Ω with 10 nF | | |
+| Input source resistance, each side (the bridge) | | 1 | | kΩ |
+| Input common mode | | VCM | | |
+| DOUT and VALID load | | | 50 | fF |
+
+The benches drive every input through these impedances. The references and VCM are the host's;
+their decoupling carries the charge that the sampling capacitors draw each cycle, and the model
+carries the droop that it leaves.
+
+## Operation
+
+The loop is set 1 of the published fifteen-path second-order structure: the first integrator
+integrates u - y, the second v1 - u - y, and a StrongARM comparator decides on v1 + v2 through a
+passive summer of 9 and 11 units. Both integrators are stray-insensitive and delaying. Phase 1 is
+high while CLK is high: the first integrator samples the input on Cs1 (1.5 pF a side) and the
+summer takes v1 and v2. The comparator fires when CLK falls, and DOUT changes shortly after. In
+phase 2 the DAC switches the sampling capacitors to REFP or REFN once the comparator has decided,
+and both integrators transfer their charge. The host samples DOUT on the rising CLK edge; DOUT
+holds at least 99 ns after it and is stable at least 92 ns before the next one.
+
+After EN rises, the sequencer synchronises it to CLK in two cycles, turns the bias and the clocks
+on, holds both integrators in reset for 26 cycles and raises VALID 56 cycles after the release:
+
+| Step | Rising CLK edges after EN | Time after EN on transistors |
+|---|---|---|
+| bias enable | 2 | |
+| integrators released | 28 | 5.41 µs |
+| VALID | 84 | 16.35 µs |
+
+EN low turns the bias enable and VALID off at once, even with CLK stopped, and any EN low pulse
+forces the whole wake-up again. The sequencer's own bench checks these cases with pulses of 0.1 to
+100 ns at random phases, and its routed netlist meets timing at the flow's slow and fast corners.
+
+![Wake-up](wake_up.png)
+
+*The wake-up at tt on transistors (the modulator bench): EN, the integrators' reset, VALID, and the
+supply current averaged over each clock period.*
+
+## Electrical characteristics
+
+Each row is the specification's limit, or a row of the project's that guards a design decision,
+with its worst figure over the corners that it runs at. Corners are tt (1.2 V, 27 °C), ss_cold
+(1.08 V, -40 °C, worst-case passives), ss_hot (1.08 V, 105 °C, worst-case passives) and ff_hot
+(1.32 V, 105 °C, best-case passives). The source says what was simulated: *transistors* as above;
+*extracted integrator* for the flat extraction of the drawn first integrator; *schematic* for a
+bench that holds no drawn cell; *model*; *RTL* for the sequencer in Icarus; *routed* for the
+sequencer's netlist after the kit's OpenROAD flow.
+
+| Row | Description | Limit | Worst | At | Source |
+|---|---|---|---|---|---|
+| `dc_mean` | bitstream mean, +0.15 V DC, 200 cycles after 56 | 0.22 to 0.28 | 0.25 | every corner | transistors |
+| `dc_mean_typical` | the same at tt alone | 0.22 to 0.28 | 0.25 | tt | transistors |
+| `wake_time` | EN to VALID | ≤ 20 µs | 16.35 µs | every corner | transistors |
+| `supply_power` | supply power while converting, reference excluded | ≤ 1.3 mW | 0.618 mW | tt | transistors |
+| `pd_current` | supply current, EN low and CLK stopped low or high | ≤ 2 µA | 1.31 µA | ff_hot | transistors |
+| `ota1_dc_gain` | first OTA gain in its SC feedback, worst phase | ≥ 55 dB | 57.28 dB | ss_hot | transistors |
+| `ota1_phase_margin` | first OTA phase margin, worst phase | ≥ 60° | 72.56° | ss_cold | transistors |
+| `integ1_settling` | first integrator to 0.1% | ≤ 80 ns | 61.11 ns | ss_hot | transistors |
+| `integ1_settling` | the same on the flat extraction | ≤ 80 ns | 61.0 ns | ss_hot | extracted integrator |
+| `ota1_psrr_mismatch` | first OTA supply rejection, DC to 1 MHz, 10 mismatch samples | ≥ 50 dB | 56.16 dB | tt | transistors |
+| `ota1_psrr` | the same, nominal devices | ≥ 50 dB | 55.62 dB | ss_hot | transistors |
+| `ota1_psrr_1mhz` | rejection at 1 MHz, 10 samples (stretch) | ≥ 60 dB | 59.55 dB, missed | tt, sample 4 | transistors |
+| `ota1_cm_phase_margin` | first OTA common-mode loop | ≥ 45° | 103.3° | ss_cold | transistors |
+| `ota2_phase_margin` | second OTA phase margin, worst phase | ≥ 60° | 69.44° | ss_cold | transistors |
+| `ota2_cm_phase_margin` | second OTA common-mode loop | ≥ 45° | 102.9° | ss_cold | transistors |
+| `bias_startup` | bias from zero current to 5% of final | ≤ 5 µs | 2.72 µs | ss_hot | schematic |
+| `sndr` | SNDR, -6 dBFS, 20 kHz | ≥ 76 dB | 81.42 dB | ff_hot | model |
+| `sndr_stretch` | the same (stretch) | ≥ 80 dB | 81.42 dB, met | ff_hot | model |
+| `model_agreement` | corrected mean, model against transistors | ≤ 0.02 | 9.7e-5 | ss_hot | transistors and model |
+| `sequencer_failures` | failed checks of the sequencer bench | 0 | 0 | | RTL |
+| `sequencer_unknown` | unknown outputs after reset | 0 | 0 | | RTL |
+| `flow_violations` | routing violations | 0 | 0 | | routed |
+| `flow_slack_slow` | worst setup or hold slack, slow corner, 5% derate | ≥ 0 ns | 0.424 ns | | routed |
+| `flow_slack_fast` | the same, fast corner | ≥ 0 ns | 0.149 ns | | routed |
+| `switch_tau` | sampling time constant with 1 kΩ, 0.24 to 0.84 V | ≤ 5 ns | 4.65 ns | ss_cold | transistors |
+| `dout_hold` | DOUT change after the sampling CLK edge | ≥ 50 ns | 99.15 ns | ff_hot | transistors |
+| `dout_setup` | DOUT stable before the next CLK edge | ≥ 50 ns | 92.13 ns | ss_cold | transistors |
+| `skipped_decisions` | decisions that did not hold through phase 2 | 0 | 0 | every corner | transistors |
+| `input_offset` | input offset, mean ± 3 sigma of 10 samples | ±6 mV | -1.30 to +0.94 mV | tt | transistors |
+| `comp_window` | DONE ahead of phase 2, ±0.1 mV input | ≥ 0.5 ns | 1.64 ns | ss_cold | transistors |
+| `comp_window_ff_low_supply` | the same, ff at 1.08 V, 105 °C | ≥ 0.5 ns | 4.36 ns | ff_hot at 1.08 V | transistors |
+| `comp_window_ff_cold` | the same, ff at 1.32 V, -40 °C | ≥ 0.5 ns | 2.88 ns | ff_hot at -40 °C | transistors |
+
+Every row is met except the stretch row `ota1_psrr_1mhz`, which gates nothing. The README gives
+each row at every corner, and the crossings of supply, temperature and passives that the locked
+corners leave out are in `doc/crossings.md`.
+
+## Offset
+
+The macro has no trim. Its input-referred offset, read from the first integrator's drift under a
+fixed alternating DAC pattern with the inputs shorted and averaged over both pattern polarities,
+was -0.18 mV mean with a sigma of 0.37 mV over ten fixed-seed mismatch samples at tt, from -0.84 to
++0.53 mV. That is -1.30 to +0.94 mV at three sigma, or 0.22% of full scale at most.
+
+## Noise and the model's parameters
+
+The model bench simulates each block at the corner and hands the model these parameters (CI run of
+commit 49e4919):
+
+| Parameter | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| First OTA DC gain | `ota1_gain_db` | 60.36 | 61.44 | 57.29 | 59.52 | dB |
+| First loop feedback factor | `ota1_beta` | 0.540 | 0.556 | 0.572 | 0.521 | |
+| First loop crossover | `ota1_loop_ugf_mhz` | 42.7 | 42.3 | 25.8 | 43.6 | MHz |
+| First OTA slew rate | `ota1_slew_v_per_us` | 30.5 | 22.1 | 19.3 | 40.1 | V/µs |
+| Second OTA DC gain | `ota2_gain_db` | 60.34 | 61.43 | 57.29 | 59.49 | dB |
+| Second loop feedback factor | `ota2_beta` | 0.328 | 0.340 | 0.351 | 0.314 | |
+| Second loop time constant | `ota2_tau_ns` | 4.51 | 3.08 | 7.65 | 4.43 | ns |
+| Second OTA slew rate | `ota2_slew_v_per_us` | 30.3 | 26.1 | 16.9 | 35.3 | V/µs |
+| OTA output range, differential | `ota_range_v` | 0.660 | 0.656 | 0.507 | 0.622 | V |
+| First OTA white noise at its input (estimate) | `ota1_noise_estimate_white_nv_rthz` | 4.41 | 3.90 | 6.58 | 4.86 | nV/√Hz |
+| First OTA noise at 1 kHz at its input (estimate) | `ota1_noise_estimate_flicker_1khz_nv_rthz` | 69.2 | 61.4 | 87.6 | 77.4 | nV/√Hz |
+| First OTA sampled white noise a sample (estimate) | `ota1_noise_estimate_sampled_rms_uv` | 39.4 | 34.2 | 45.0 | 45.1 | µV rms |
+| kT/C a sample, both phases (estimate) | `ktc_noise_estimate_rms_uv` | 102.5 | 88.1 | 111.5 | 120.0 | µV rms |
+| Comparator offset | `comp_offset_mv` | -0.005 | -0.025 | 0 | -0.005 | mV |
+| Comparator hysteresis | `comp_hysteresis_mv` | 0 | 0 | -0.010 | 0 | mV |
+| SNDR, -6 dBFS | `sndr_db` | 82.64 | 81.70 | 82.18 | 81.42 | dB |
+
+The unit counts read from the netlists are 7 and 31 for Cs1 and Cf1, 22, 5 and 27 for C4, C5 and
+CF2, and 9 and 11 for the summer. The comparator's staircase resolves 10 µV, so its offset and
+hysteresis are figures of the nominal devices to that step; the loop's untrimmed offset (Offset,
+above) includes mismatch.
+
+The OTA noise is read from the first OTA's own devices in its phase-2 network, referred to its input
+with the loop's feedback factor, and fitted as white noise plus flicker noise. The shot noise of the
+input pair's gate current is booked apart, as the charge that it adds in one period (below 1 µV),
+because with the switches frozen it integrates on the summing node without bound. kT/C is the
+noise sampled on Cs1 through the input and top-plate gates and the 1 kΩ source in phase 1, and the
+model takes as much again for the transfer in phase 2.
+
+![Spectrum](model_spectrum.png)
+
+*The model's output spectrum for a -6 dBFS tone, 2^16 cycles with a Hann window, at ff_hot, the
+corner of the lowest SNDR.*
+
+![SNDR against level](model_sndr_level.png)
+
+*SNDR against input level at ff_hot. The peak is 83.0 dB at -3 dBFS; above -2 dBFS the second
+integrator runs into its output range, and the loop overloads at full scale.*
+
+## Overload
+
+An input of 1.2 of full scale held for 1000 cycles drives both integrators to their clipping range
+(0.62 V at ff_hot). Once the input returns to the -6 dBFS tone, the model's integrator states are
+back inside their normal swing within 7 cycles (1.4 µs). The largest DC input for which both states stay inside
+the OTA's range from reset is 0.757 of full scale with the ff_hot parameters, against 0.724 in the
+coefficient selection, which holds the ideal loop to ±0.5 V (`doc/coefficients.md`).
+
+## First OTA
+
+![Loop gain and rejection](ota1_loop_rejection.png)
+
+*Left: the first OTA's loop gain in its switched-capacitor feedback in phase 1 and phase 2 at tt,
+from the loop bench's voltage and current injection. Right: its rejection from the supply to the
+differential output in both phases and at three output states. Both come from the extracted
+leaves.*
+
+The transient cross-check of the rejection disagrees with this AC bench by 4.4 dB with the tone on
+both supplies (README, Supply rejection), and stays open.
+
+## Layout
+
+![First integrator](yarrin_int1_layout.png)
+
+The first integrator is drawn: its OTA with a common-centroid input pair, its CMFB, and its
+switched-capacitor array with the Cs1 and Cf1 units in one common-centroid array inside a ring of
+dummies, 0.07 mm² for the parent. It is clean in the kit's KLayout DRC and matches in netgen LVS.
+The other blocks are simulated from their schematics and are not drawn.
+
+## Open items
+
+Three items stay open on `signoff/pending`: the run time of the long benches against the plan's
+5 minutes at ss_cold on one thread, the transient cross-check of the rejection bench, and one
+planted schematic slip in the drawn switch array that the switch row cannot see (LVS catches it).
+The README gives each with its figure.
