@@ -104,23 +104,16 @@ def test_garbled_rtl_fails(tmp_path):
     assert "failures =" not in run.stdout
 
 
-def test_missing_figure_line_fails(tmp_path):
+@pytest.mark.parametrize("bench, old, new, figure", [
+    ("tests/rtl/tb_sequencer_reset.sv", '$display("unknown_outputs', '$display("unknown outputs', "unknown_outputs ="),
+    ("tests/rtl/tb_sequencer.sv", "        $finish;", '        $fatal(1, "stop");', "failures ="),
+], ids=["missing figure line", "crashed bench"])
+def test_broken_bench_fails(tmp_path, bench, old, new, figure):
     copy = copy_repo(tmp_path)
-    bench = copy / "tests/rtl/tb_sequencer_reset.sv"
-    text = bench.read_text()
-    assert text.count('$display("unknown_outputs') == 1
-    bench.write_text(text.replace('$display("unknown_outputs', '$display("unknown outputs'))
+    path = copy / bench
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
     run = run_script(copy, tmp_path / "run")
     assert run.returncode != 0
-    assert "unknown_outputs =" not in run.stdout
-
-
-def test_crashed_bench_fails(tmp_path):
-    copy = copy_repo(tmp_path)
-    bench = copy / "tests/rtl/tb_sequencer.sv"
-    text = bench.read_text()
-    assert text.count("        $finish;") == 1
-    bench.write_text(text.replace("        $finish;", '        $fatal(1, "stop");'))
-    run = run_script(copy, tmp_path / "run")
-    assert run.returncode != 0
-    assert "failures =" not in run.stdout
+    assert figure not in run.stdout
