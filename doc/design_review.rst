@@ -248,9 +248,9 @@ Review of the model, its benches, the sequencer bench and the flow
 ------------------------------------------------------------------
 
 The behavioural model, the model benches, the SNDR script, the sequencer bench and the flow script
-were read against the circuit netlists by a reviewer who had no part in them, with small Icarus and
-Python runs of their own. The model's equations were worked through against the charge transfer of
-both integrators, and the faults below were shown.
+were read against the circuit netlists, apart from their making, with small Icarus and Python runs.
+The model's equations were checked against the charge transfer of both integrators, and the faults
+below were found.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +275,9 @@ both integrators, and the faults below were shown.
      - The feedback factor is the loop gain over the OTA's gain at 1 MHz, where the ratio is flat.
      - ``model.ota1_beta`` and ``model.ota2_beta`` at every corner.
    * - M3
-     - The planted CF2 slip reaches the SNDR row only through v2's clipping: without it the loop
-       would still give about 79 dB, and at tt the miss was 0.1 dB on one noise seed.
+     - The planted CF2 slip reaches the SNDR row only through v2's clipping: in model runs by hand
+       with the tt parameters of a hand run, the loop without clipping read 79.3 dB, and with it
+       75.9 dB on one noise seed, 0.1 dB under the row.
      - Minor
      - The patch says so. The fault's catch is read from the CI log at every corner.
      - ``[[fault]]`` ``cf2_units_dropped`` (``spec:sndr``).
@@ -290,9 +291,8 @@ both integrators, and the faults below were shown.
      - The flow's own report counts of slew, capacitance and fan-out violations are not read by
        the flow script; a violation there would pass unseen.
      - Minor
-     - Not mended: the rows ask for routing violations and slack, which the script reads. The
-       counts were 0 in the run that was read.
-     - ``build/flow/logs`` of each run.
+     - Not mended: the rows ask for routing violations and slack, which the script reads.
+     - Nothing; the counts were 0 in the CI run of commit 49e4919.
 
 Two parts of the plan were changed after its review, for the run time. model_dc compares its
 means over 100 cycles from the fourth rising edge after the integrators' release, not over the 200

@@ -2,16 +2,6 @@
 
 // Runs the model behind the wake-up sequencer, as the macro wires them, and records each bit that
 // the host samples on a rising CLK edge with the first integrator's state at that edge.
-//   +dc=V              DC input, differential
-//   +amplitude=V +bin=K +fft=N   a tone of K periods in N cycles
-//   +start=N           first recorded edge, counted from VALID (default) or, with +from_release,
-//                      from the integrators' release
-//   +cycles=N          recorded edges
-//   +record=FILE       one bit a line, 1 or 0
-//   +states=FILE       the bit and v1 at each recorded edge, and v1 one edge before the first
-//   +trace=FILE        the bit, v1 and v2 at each recorded edge
-//   +hold=V +hold_from=N +hold_cycles=M   a DC input of V in place of the rest over M edges from
-//                      recorded edge N
 `ifndef YARRIN_MODEL_PARAMS
 `define YARRIN_MODEL_PARAMS
 `endif
@@ -60,15 +50,22 @@ module tb_model;
             $display("tb_model: +cycles=N is required");
             $fatal(1);
         end
+        // DC input, and a tone of bin periods in fft cycles, both differential
         void'($value$plusargs("dc=%f", dc));
         void'($value$plusargs("amplitude=%f", amplitude));
         void'($value$plusargs("bin=%d", bin));
         void'($value$plusargs("fft=%d", fft));
+
+        // first recorded edge, from VALID or from the integrators' release
         void'($value$plusargs("start=%d", start));
+        from_release = $test$plusargs("from_release");
+
+        // a DC input of hold in place of the rest, for hold_cycles edges from recorded edge hold_from
         void'($value$plusargs("hold=%f", hold));
         void'($value$plusargs("hold_from=%d", hold_from));
         void'($value$plusargs("hold_cycles=%d", hold_cycles));
-        from_release = $test$plusargs("from_release");
+
+        // records: the bit a line; the bit and v1, after v1 one edge before the first; the bit, v1 and v2
         if ($value$plusargs("record=%s", record_name)) record_file = $fopen(record_name, "w");
         if ($value$plusargs("states=%s", states_name)) states_file = $fopen(states_name, "w");
         if ($value$plusargs("trace=%s", trace_name)) trace_file = $fopen(trace_name, "w");

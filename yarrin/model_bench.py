@@ -31,8 +31,7 @@ TONE_CYCLES = 2 ** 16
 TONE_BIN = 47
 TONE_DBFS = -6.0
 DC_INPUT = 0.15
-# The corrected means do not depend on the window's length, so 100 cycles from the fourth edge after
-# the release serve, and keep the transistor run near the plan's 5 minutes at ss_cold.
+# The corrected means do not depend on the window's length, so 100 cycles serve.
 DC_START = 4
 DC_CYCLES = 100
 # Phase 2 lasts about 97 ns less the non-overlap and the delayed phase; the model settles over 90 ns.

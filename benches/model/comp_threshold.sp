@@ -30,8 +30,8 @@ Vben ben_s 0 pwl(0 0 {tramp} {vdd})
 Rben ben_s ben 2k
 
 * Staircase
-* From the third cycle the differential input climbs by 2 step a cycle, from -steps x step to
-* +steps x step, and comes back. It changes in the middle of phi2, while the summing array sits on VCM.
+* From the third cycle the differential input climbs by twice the step a cycle (10 uV for 5 uV),
+* from -steps x step to +steps x step, and comes back. It changes in the middle of phi2, while the summing array sits on VCM.
 Bstair stair 0 V={step}*({steps}/2 - abs({steps} - max(0, min(2*{steps}, floor((time - {tin})/{period}) - 2))))
 
 * Integrator outputs

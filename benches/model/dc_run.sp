@@ -54,11 +54,8 @@ XDUT vdd 0 inp inn refp refn vcm clk en dout valid yarrin
 Cdout dout 0 50f
 Cvalid valid 0 50f
 
-* The comparator's summing nodes have no DC path of their own, so a 1 Tohm shunt on every node
-* lets the operating point solve. Against a run at reltol 1e-4 and trtol 1 at tt (2215 s), the
-* settings below read the same mean to one bit (0.24 against 0.25) and power, wake-up and DOUT
-* timing within 0.1%. Trapezoidal integration was faster still but stopped at tt with a time step
-* too small, as did gear with xtrtol=12.
+* Settings as in the modulator bench, whose deck says why. The comparator's summing nodes have no
+* DC path of their own, so a 1 Tohm shunt on every node lets the operating point solve.
 .option rshunt=1e12 reltol=2e-3 klu
 .csparam per={period}
 .csparam tend={tstop}

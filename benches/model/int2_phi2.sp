@@ -103,7 +103,7 @@ let tph = cph(t)*180/pi
 alter itp acmag = 0
 alter itm acmag = 0
 * The feedback factor is the loop gain over the OTA's gain. The voltage injection alone leaves out
-* the input pair's gate capacitance (0.775 against 0.540 at tt), and below 100 kHz the bench's DC
+* the input pair's gate capacitance, and below 100 kHz the bench's DC
 * paths pull the current injection down, so the ratio is read at 1 MHz, where it is flat.
 meas ac loop_1mhz_db find tdb at=1e6
 let beta = 10^((loop_1mhz_db - $gain_1mhz_text)/20)
@@ -119,7 +119,7 @@ echo phase_margin_deg = $&pm
 
 * full DAC reversal at 100 ns: the largest step of the output in phase 2
 * The 1 TH of the DC paths over the first time steps of a transient stopped it at ss_hot with a
-* time step too small, so they are shorted here: 1 Gohm across each Cf1 is still 6 ms of time
+* time step too small, so they are shorted here: 1 Gohm across each CF2 is still 2 ms of time
 * constant, far beyond the 250 ns of the run.
 alter vtp acmag = 0
 alter ldcp = 1n

@@ -104,16 +104,16 @@ is met at every corner. Of the stretch rows, `sndr_stretch` is met at every corn
 prints figures that no row judges: the smallest margin from DONE to the rise of phi2d over the 200
 cycles was 3.82 ns at tt, 2.05 ns at ss_cold, 5.30 ns at ss_hot and 3.24 ns at ff_hot, and the
 release came 5.41 µs after EN. The comparator window rows come from comp_window at a relative
-tolerance of 1e-4. The power-down bench's operating point at zero supply is reached only by
-ngspice's transient fallback, which signoff notes; its figure is an average over the last 0.5 µs
-of a 4 µs transient.
+tolerance of 1e-4. The operating points of the power-down bench, at zero supply, and of the
+settling bench, on the leaves and on the parent, are reached only by ngspice's transient fallback,
+which signoff notes. Both figures are read from the transient well after its start.
 
 Three items stay on `signoff/pending`, the first two unmet after the attempts that `doc/failures.md`
 records and the third a listed miss:
 
-- `bench_run_time`: the plan's 5 minutes a long bench at ss_cold on one thread is not met by the
-  modulator bench (770 s nearly alone) or by the transistor half of model_dc (374 s alone); see
-  Run time.
+- `bench_run_time`: the 5 minutes at ss_cold on one thread that Yarrin architecture (Simulation
+  time) gives a long bench is not met by the modulator bench (770 s nearly alone) or by the
+  transistor half of model_dc (374 s alone); see Run time.
 - `psrr_cross_check`: the transient cross-check of the rejection bench disagrees with it by 4.4 dB
   with the tone on both supplies, against 3 dB; see Supply rejection.
 - `yarrin:faults:switch_gate_phase`: a schematic-only slip in the drawn switch array, which the
@@ -296,16 +296,17 @@ nine other runs, and from runs alone or nearly alone on the machine:
 
 | Bench | CI run of 49e4919, ss_cold | CI run, other corners | Alone or nearly, ss_cold |
 |---|---|---|---|
-| `modulator` | 1018 | 947 to 972 | 770 beside one or two other runs (commit 8c2f746) |
-| `powerdown` | 358 | 300 to 319 | 256 beside four other runs, with its 100 ns supply ramp |
-| `model_dc`, its transistor half | 337 | | 374 alone (commit 49e4919) |
-| `model_dc`, whole | 431 | 382 to 410 | 466 alone |
+| `modulator` | 935 | 864 to 889 | 770 beside one or two other runs (`signoff sim`, commit 8c2f746) |
+| `powerdown` | 358 | 300 to 319 | 256 beside four other runs, run by hand from the CI run of commit 8c2f746 with the 100 ns supply ramp |
+| `model_dc`, its transistor half | 337 | | 374 alone (`signoff sim`, commit 49e4919) |
+| `model_dc`, whole | 431 | 382 to 410 | 466 alone (the same run) |
 | `model` | 149 | 115 to 141 | |
 | `integ1_settle` (leaves; parent) | 170; 255 | 145 to 161; 166 to 199 | |
-| `offset` (each of 10 samples, tt) | | 131 to 140 | |
+| `offset` (each of 10 samples, tt) | | 131 to 157 | |
 
-The plan's 5 minutes at ss_cold on one thread is met by the settling and power-down benches, but
-not by the modulator bench or by the transistor half of model_dc; it stands on the pending list
+The 5 minutes at ss_cold on one thread that Yarrin architecture (Simulation time) gives a long
+bench is met by the settling and power-down benches, but not by the modulator bench or by the
+transistor half of model_dc; it stands on the pending list
 (`bench_run_time`). Each attempt and its time is in `doc/failures.md` (Bench run time, CI run
 time, Modulator bench resolution, Run time with the model). The steps that the benches rest on:
 
@@ -319,15 +320,17 @@ time, Modulator bench resolution, Run time with the model). The steps that the b
   fall of CLK until DONE rises, at 1e-4, so that no decision is skipped at any corner. Against a
   run of the whole bench at 1e-4 and trtol 1 at tt (commit 02fc8d0), it read the same mean (0.25),
   power within 0.03% and wake-up and DOUT timing within 0.03%.
-- model_dc compares the two means over 100 cycles rather than the plan's 200, since the
+- model_dc compares the two means over 100 cycles rather than the architecture's 200, since the
   correction by each run's own Δv1 takes the window's length out of the figure; over 200 cycles
   its transistor half took 742 s at ss_cold in CI.
 
-The whole `.ci/run` took 1633 s on eight cores for commit 49e4919, inside the 30 minutes that CI
-is given there (1804 s for commit 323a75d, with model_dc over 200 cycles). Its row simulations
-added up to 10,635 s and ran with ten runs on eight cores, each about 1.25 times slower than alone;
-the planted faults took another 199 s. A machine with two cores would need about 9,500 s for the
-same simulations, about 80 minutes with the build and tests, inside CI's 120-minute limit there.
+The whole `.ci/run` for commit 49e4919 ran inside the 30 minutes that CI is given on eight cores
+(1804 s for commit 323a75d, with model_dc over 200 cycles). Its row simulations ran ten at a time
+on the eight cores, each about 1.25 times slower than alone, and their times add up to 10,303 s.
+The planted faults took another 199 s. As CPU time that is about 9,400 s with the drawn
+integrator's configuration and the faults, so a machine with two cores would need about 80 minutes
+with the build and tests, inside CI's 120-minute limit there. This is an estimate from these
+times, not a run on two cores.
 
 ## Ports
 
@@ -351,7 +354,8 @@ the comparator's summing array, is held off after phi1 falls by an RC and two lo
 stages, so that a decision of 0.1 mV has ended before its inputs are reset (row `comp_window`,
 at least 0.5 ns from decision-done to the rise of phi2d). After EN rises, the sequencer
 synchronises it in two cycles, enables the bias and clocks, holds both integrators in reset for
-26 cycles and raises VALID 56 cycles after the release, 84 cycles (16.4 µs) after EN. EN low
+26 cycles and raises VALID 56 cycles after the release, 84 cycles after EN (16.35 µs on
+transistors). EN low
 turns the bias enable and VALID off at once, even with CLK stopped.
 
 The reference switches take the comparator's decision straight from the StrongARM, which holds it

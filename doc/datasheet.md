@@ -10,7 +10,8 @@ bitstream can be decimated. A sinc3 decimator behind the bitstream is not part o
 
 Every figure below comes from the clean-clone CI run of commit 49e4919 (2026-12-24), which runs
 `signoff run` on `signoff/yarrin.toml` and `signoff/yarrin_int1.toml`, unless it names another run.
-The plots come from that run's folders through `yarrin/datasheet.py` (`make datasheet`).
+The plots, the peak SNDR, the dynamic range and the overload figures come from `make datasheet`
+(`yarrin/datasheet.py`), run by hand on that run's folders.
 
 ## Key figures
 
@@ -219,12 +220,13 @@ both supplies (README, Supply rejection), and stays open.
 
 The first integrator is drawn: its OTA with a common-centroid input pair, its CMFB, and its
 switched-capacitor array with the Cs1 and Cf1 units in one common-centroid array inside a ring of
-dummies, 0.07 mm² for the parent. It is clean in the kit's KLayout DRC and matches in netgen LVS.
+dummies, 0.07 mm² for the parent. In that run it was clean in the kit's KLayout DRC (antenna
+rules are not run) and matched in netgen LVS.
 The other blocks are simulated from their schematics and are not drawn.
 
 ## Open items
 
-Three items stay open on `signoff/pending`: the run time of the long benches against the plan's
-5 minutes at ss_cold on one thread, the transient cross-check of the rejection bench, and one
+Three items stay open on `signoff/pending`: the run time of the long benches against the 5 minutes
+at ss_cold on one thread that Yarrin architecture (Simulation time) gives them, the transient cross-check of the rejection bench, and one
 planted schematic slip in the drawn switch array that the switch row cannot see (LVS catches it).
 The README gives each with its figure.

@@ -399,13 +399,15 @@ OTA's own devices only, less their gate-current sources, and books the gate curr
 charge that it adds in one period (0.35 µV rms at tt, against 102 µV of kT/C). The white part of
 the sampled noise is integrated from 1 kHz up, as a power law between the sweep's points, after
 the fitted flicker part is taken out: 56 µV rms at tt, where a trapezoid over the whole sweep had
-given 89 µV.
+given 89 µV (both before the feedback factor below was corrected; the CI run of commit 49e4919
+reads 39 µV).
 
 **Voltage injection alone put the loop crossover too high.** With a voltage source at each OTA
 input the phase-2 loop gain crossed 0 dB at 58 MHz at tt, against 42.7 MHz from the loop bench's
 voltage and current injection, so the model's settling time constant was 27% short. The model
-decks now use both injections for the crossover and the voltage injection alone at 100 Hz, where
-the gates draw nothing, for the feedback factor.
+decks now use both injections for the crossover. The feedback factor first came from the voltage
+injection alone at 100 Hz, which leaves out the input pair's gate capacitance (0.775 at tt); it is
+now the loop gain over the OTA's gain at 1 MHz, where that ratio is flat (0.540).
 
 **The slew rate read the capacitive kick.** The steepest slope of the output after a full DAC
 reversal was 330 V/µs at tt, since the step first couples through Cs1 and Cf1 and throws the
@@ -449,7 +451,7 @@ supplies over 100 ns rather than 50 ns, with the same current at ss_cold (7.79 n
 variants each at the failing corner ran through: a 4 ns step limit (610 s), the 300 ps bridge (615 s)
 and a relative tolerance of 1.5e-3 (660 s) for the modulator bench; the 100 ns ramp (256 s) and a
 relative tolerance of 5e-4 (294 s) for the power-down bench. The run of commit 323a75d with these
-changes met every row and took 1804 s, of which the row simulations took 11,026 s together and the
+changes met every row and took 1804 s, of which the row simulations took 10,670 s together and the
 faults 258 s, the model bench running its four corners two at a time under the CF2 fault.
 
 **A started bias in the offset bench moved its figure.** Starting the offset bench with the supply,
@@ -460,11 +462,19 @@ feedback's capacitors start from the operating point and not from their clocked 
 keeps its bias start.
 
 **The comparator staircase without the pad drivers gained little.** Without yarrin_buf the
-staircase of 16 cycles took 48 to 59 s at tt and 63 s at ss_cold with the same thresholds, against
-60 s in the CI run. It now also runs one cycle fewer, since its last cycle read nothing.
+staircase of 16 cycles took 48 to 59 s at tt and 63 s at ss_cold with the same thresholds (run by
+hand from the CI run of commit 323a75d), against 60 s at tt in that CI run. It now also runs one cycle fewer, since its last cycle read nothing.
 
 **The model's DC agreement over 200 cycles took 742 s at ss_cold.** The transistor half of
 model_dc ran 241 cycles, from the power-down to the 208th edge after the release, and took 742 s at
 ss_cold in the CI run of commit 323a75d. The two means are compared after each is corrected by its
 own first-integrator change, which takes out the window's length, so the window is now 100 cycles
 from the fourth edge after the release, 134 cycles in all.
+
+**Run times read from the run folders counted the sequencer's build.** The run times of this
+section and of the README were first read from the oldest and newest file of each run's folder.
+The modulator bench's folder holds a link to the sequencer's Icarus image, which the build writes
+about 80 s before the bench starts, so those figures came out about 80 s high (1018 s at ss_cold
+in the CI run of commit 49e4919, where the bench ran 935 s). The figures now leave links out. The
+modulator bench's times of the runs before commit 8c2f746 in this file were read the same way and
+are high by as much.
