@@ -288,3 +288,30 @@ def test_a_faint_tone_is_read_at_its_own_bin(tmp_path):
     analysis, _ = model_bench.tone_run(tmp_path, ".OTA1_FLICKER_V2(1e-11)", VREF, amplitude_dbfs=-100)
     assert analysis.tone_hz == pytest.approx(47 * 5.12e6 / 2 ** 16)
     assert analysis.sndr_db < 0
+
+
+def dc_record(path, skip_at=None, vdd=1.2, period=195.3125e-9, release=30.3, edges=140):
+    """A transistor DC record: CLK, alternating DOUT, the release, a ramping v1 and DONE high in phase 2."""
+    time = np.arange(0, edges * period, period / 16)
+    phase = (time / period - 0.25) % 1
+    clk = np.where(phase < 0.5, vdd, 0.0)
+    cycle = np.floor(time / period - 0.25)
+    # DOUT changes after CLK falls, as the latch's output does
+    dout = np.where(np.floor(time / period - 0.8) % 2 == 0, vdd, 0.0)
+    rst = np.where(time < release * period, vdd, 0.0)
+    v1 = 1e-3 * cycle
+    done = np.where(phase >= 0.5, vdd, 0.0)
+    if skip_at is not None:
+        done[(cycle == skip_at) & (phase >= 0.5)] = 0.0
+    columns = [time, clk, time, dout, time, rst, time, v1, time, done]
+    np.savetxt(path / "dc_run.txt", np.column_stack(columns))
+
+
+def test_transistor_dc_reads_the_window_and_refuses_a_skipped_decision(tmp_path):
+    dc_record(tmp_path)
+    bits, start, end = model_bench.transistor_dc(tmp_path, 1.2, start=4, cycles=100)
+    assert len(bits) == 100 and abs(np.mean(bits)) <= 0.01
+    assert end - start == pytest.approx(0.1, abs=2e-3)
+    dc_record(tmp_path, skip_at=80)
+    with pytest.raises(model_bench.BenchError, match="did not hold"):
+        model_bench.transistor_dc(tmp_path, 1.2, start=4, cycles=100)

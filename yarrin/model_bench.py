@@ -256,6 +256,8 @@ def ota_noise(folder, beta, feedback_farad, fit=(100.0, 1e6), white_from=1e3):
     band = (frequency >= fit[0]) & (frequency <= fit[1])
     if band.sum() < 5:
         raise BenchError("the noise sweep holds too few points to fit")
+    if np.any(density[band] <= 0):
+        raise BenchError("the OTA's noise less its gate current is not positive in the fit band")
     basis = np.column_stack([np.ones(band.sum()), 1 / frequency[band]]) / density[band, None]
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones(band.sum()), rcond=None)
     if white <= 0 or flicker < 0:
@@ -474,7 +476,7 @@ def read_states(path, cycles):
 
 def transistor_dc(folder, vdd, start=DC_START, cycles=DC_CYCLES):
     """Bits and v1 of the transistor run over the same window as the model's: from the start-th edge after the release."""
-    data = read_wrdata(folder / "dc_run.txt", ["clk", "dout", "rst", "v1"])
+    data = read_wrdata(folder / "dc_run.txt", ["clk", "dout", "rst", "v1", "done"])
     t, clk = data["clk"]
     rising = crossings(t, clk, vdd / 2, +1)
     released = crossings(*data["rst"], vdd / 2, -1)
@@ -488,6 +490,11 @@ def transistor_dc(folder, vdd, start=DC_START, cycles=DC_CYCLES):
     if np.any(np.abs(levels - vdd / 2) < 0.3 * vdd):
         raise BenchError("DOUT is between levels at a sampling edge")
     bits = np.where(levels > vdd / 2, 1.0, -1.0)
+    # DONE low late in phase 2 means that the DAC applied nothing while DOUT shows a bit, which the
+    # correction by v1 cannot tell from a loop error
+    skipped = int(np.sum(np.interp(edges - 20e-9, *data["done"]) < vdd / 2))
+    if skipped:
+        raise BenchError(f"{skipped} decisions in the window did not hold through phase 2")
     v1_start = float(np.interp(rising[first + start - 1] - 1e-9, *data["v1"]))
     v1_end = float(np.interp(edges[-1] - 1e-9, *data["v1"]))
     return bits, v1_start, v1_end

@@ -103,7 +103,7 @@ while tw < tend
   resume
 end
 let v1 = v(xdut.v1p) - v(xdut.v1m)
-wrdata dc_run.txt v(clk) v(dout) v(xdut.rst) v1
+wrdata dc_run.txt v(clk) v(dout) v(xdut.rst) v1 v(xdut.done)
 echo "decision_windows = $&windows"
 echo "windows_opened_with_done_high = $&held_windows"
 echo "simulated = 1"

@@ -68,10 +68,28 @@ Rservo srv srv1 1Meg
 Lservo srv1 cmc 1T
 
 .control
+* operating point, held to the loop bench's checks: output common mode at VCM, CMC - VBN inside
+* 20 mV, and every OTA device saturated against the bias replica at its current density
+set pvdss = ".nsg13_lv_pmos[vdss]"
+set nvdss = ".nsg13_lv_nmos[vdss]"
 op
 let ocm = (v(outp)+v(outm))/2 - v(vcm)
-echo output_cm_error_v = $&ocm
-if abs(ocm) > 0.02
+let cmerr = v(cmc) - v(vbn)
+let worst = 1
+let m = v(vdd) - v(xota.tail) - @n.xbias.xm1$pvdss
+let worst = min(worst, m)
+let m = v(xota.tail) - max(v(xota.foldp), v(xota.foldm)) - @n.xbias.xm1$pvdss
+let worst = min(worst, m)
+let m = v(vdd) - max(v(xota.srcp), v(xota.srcm)) - @n.xbias.xm1$pvdss
+let worst = min(worst, m)
+let m = min(v(xota.srcp) - v(outp), v(xota.srcm) - v(outm)) - @n.xbias.xmpca$pvdss
+let worst = min(worst, m)
+let m = min(v(outp) - v(xota.foldp), v(outm) - v(xota.foldm)) - @n.xbias.xmnca$nvdss
+let worst = min(worst, m)
+let m = min(v(xota.foldp), v(xota.foldm)) - @n.xbias.xmnpc$nvdss
+let worst = min(worst, m)
+echo op: output_cm_error_v $&ocm cmc_minus_vbn_v $&cmerr worst_vds_margin_v $&worst
+if abs(ocm) > 0.02 or abs(cmerr) > 0.02 or worst < 0
   echo operating point out of range
   quit 1
 end
