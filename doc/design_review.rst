@@ -293,6 +293,20 @@ below were found.
      - Minor
      - Not mended: the rows ask for routing violations and slack, which the script reads.
      - Nothing; the counts were 0 in the CI run of commit 49e4919.
+   * - M6
+     - The model's phase-2 decks checked only the output common mode before they reported, where
+       the plan asks every AC and .noise bench to check each device's saturation too.
+     - Minor
+     - The decks hold the operating point to the loop bench's checks (CMC - VBN within 20 mV, every
+       OTA device saturated against its bias replica) and stop otherwise.
+     - The model bench at every corner; the smallest margin read 26 mV, at ss_hot (signoff sim on
+       commit 22d171b).
+   * - M7
+     - model_dc read DOUT at each edge without asking whether the decision held through phase 2,
+       so a skipped decision would have shown as a loop error.
+     - Minor
+     - The transistor half reads DONE before each edge of its window and stops on any skip.
+     - ``tests/test_model_bench.py`` (a record with one skip).
 
 Two parts of the plan were changed after its review, for the run time. model_dc compares its
 means over 100 cycles from the fourth rising edge after the integrators' release, not over the 200
