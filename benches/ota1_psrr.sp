@@ -90,9 +90,7 @@ Rscm vgm vcmi 130k
 * resistor is only 1 Mohm, because at ff_hot the gate leakage of the CMC sinks dropped 0.3 V across
 * 1 Gohm and lost the operating point.
 * The paths also set the differential output to the state in vstate: in the running loop v1 sits
-* away from zero, and the rejection falls as it does (59.7 dB at 135 mV against 71.5 dB at zero,
-* at tt). The transient cross-check with a fixed DAC pattern, whose v1 steps between zero and
-* 135 mV, read the tone 66 dB down, which the balanced output alone did not show.
+* away from zero, and the rejection falls as it does, so every state up to v1's peak swing is read.
 Vstate vstate 0 0
 Bshp shp 0 V=v(outp)-v(vcm)-v(vstate)/2+v(vcmi)
 Rdcp shp vgm 59k
@@ -113,8 +111,11 @@ set phases = ( phi1 phi2 )
 set sel1 = ( 1 0 )
 set sel2 = ( 0 1 )
 set seld = ( 0 1 )
-* differential output states: zero and one DAC step of the first integrator either way
-set states = ( 0 -0.135 0.135 )
+* differential output states: balance and quarters of v1's peak swing, both signs
+* The peak is the coefficient selection's worst v1 peak, rounded up to the millivolt, and a test
+* holds it to that figure.
+set peak = 0.397
+set fractions = ( 0 -0.25 0.25 -0.5 0.5 -0.75 0.75 -1 1 )
 set ext = .txt
 set curve = 1
 set k = 1
@@ -126,7 +127,9 @@ foreach phase $phases
   set rphase = 1000
   set r1mphase = 1000
   set r100kphase = 1000
-  foreach state $states
+  foreach fraction $fractions
+  let vs = $fraction * $peak
+  set state = $&vs
   alter vstate dc = $state
 
   * operating point

@@ -309,3 +309,13 @@ def test_generated_document_is_current(selection):
     text = co.report(evaluated, chosen)
     assert text == co.report(evaluated, co.choose(evaluated[::-1]))
     assert (ROOT / "doc" / "coefficients.md").read_text() == text
+
+
+def test_rejection_bench_reads_the_peak_swing(chosen):
+    deck = (ROOT / "benches" / "ota1_psrr.sp").read_text()
+    peaks = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("set peak =")]
+    assert len(peaks) == 1, "the rejection bench must set its peak once"
+    first, _ = co.worst(chosen.realised_swings)
+    assert peaks[0] == pytest.approx(math.ceil(first * 1000) / 1000, abs=1e-9)
+    fractions = [line for line in deck.splitlines() if line.startswith("set fractions")]
+    assert fractions == ["set fractions = ( 0 -0.25 0.25 -0.5 0.5 -0.75 0.75 -1 1 )"]
