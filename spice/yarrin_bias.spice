@@ -1,22 +1,33 @@
 * yarrin_bias: constant-gm bias with start-up, power-down and VCMI
 .subckt yarrin_bias VDD VSS BEN BENB VBP VBPC VBNC VBN VCMI
 
-* constant-gm core, 5 uA a branch at tt (3.8 uA at ss_hot, 6.5 uA at ff_hot)
+* constant-gm core, 4.5 uA a branch at tt (3.5 uA at ss_hot, 5.1 uA at ff_hot)
 * XM1 is the VBP unit of every mirror: 6/1 um at gm/ID 11, vdsat 0.16 V. K = 4.
 * The diode of XM1 closes through XMDIODE, which carries no DC current. In power-down it opens,
 * so the pull-up on VBP never reaches an NMOS except through an off PMOS.
 XM1 d1 VBP VDD VDD sg13_lv_pmos w=6u l=1u
 XMDIODE VBP BENB d1 VDD sg13_lv_pmos w=2u l=0.5u
-XM2 vn0 VBP rs rs sg13_lv_pmos w=24u l=1u ng=4
+XM2 vn0c VBP rs rs sg13_lv_pmos w=48u l=2u ng=4
 XRS VDD rs VSS rsil w=0.5u l=1500u
-XM3 d1 vn0 VSS VSS sg13_lv_nmos w=1u l=1u
-XM4 vn0 vn0 VSS VSS sg13_lv_nmos w=1u l=1u
+
+* NMOS mirror, cascoded
+* The mirror runs in weak inversion, where drain-induced barrier lowering moved XM3's current by
+* 60%/V of its drain voltage, which is VBP and follows VDD. Every bias current then followed the
+* supply, the output common mode with it, and an OTA held off balance turned that into a
+* differential output (51 dB at 0.2 V at ss_hot). The cascodes hold XM3's drain at XM4's, which
+* leaves 8%/V at tt and ss_hot and 16%/V at ss_cold, where XM3C keeps 0.17 V across it.
+* L = 2 um in XM2 takes a further third off; the whole core is 14% below its uncascoded current.
+XM3C d1 vn0c m3 VSS sg13_lv_nmos w=8u l=1u
+XM3 m3 vn0 VSS VSS sg13_lv_nmos w=4u l=2u
+XM4C vn0c vn0c vn0 VSS sg13_lv_nmos w=8u l=1u
+XM4 vn0 vn0 VSS VSS sg13_lv_nmos w=4u l=2u
 
 * start-up
-* XMSINK pulls the sense node low while the core carries no current, and XMSTART then feeds vn0.
-* Once XMSENSE mirrors 5 uA, the sense node rises and XMSTART turns off (1 uA stays in the sink).
+* XMSINK pulls the sense node low while the core carries no current, and XMSTART then feeds the
+* top of the NMOS diodes, which biases both cascodes. Once XMSENSE mirrors the core current, the
+* sense node rises and XMSTART turns off.
 XMSUPPLY sst BENB VDD VDD sg13_lv_pmos w=2u l=0.5u
-XMSTART vn0 sense sst VDD sg13_lv_pmos w=1u l=0.5u
+XMSTART vn0c sense sst VDD sg13_lv_pmos w=1u l=0.5u
 XMSENSE sense VBP VDD VDD sg13_lv_pmos w=6u l=1u
 XMSINK sense BEN VSS VSS sg13_lv_nmos w=0.15u l=20u
 
@@ -57,6 +68,7 @@ XCCMI VCMI VSS cap_cmim w=45u l=45u
 * power-down
 XMOFFP VBP BEN VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMOFF0 vn0 BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMOFF0C vn0c BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMOFFN VBN BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMOFFC VBNC BENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
