@@ -29,7 +29,7 @@ PICTURE := doc/yarrin_int1_layout.png
 REDUCED_LEAVES := build/reduced/yarrin_ota.spice build/reduced/yarrin_int1_sc.spice build/reduced/yarrin_cmfb.spice
 REDUCED_INT1 := build/reduced/yarrin_int1.spice
 
-.PHONY: all build venv gmid coefficients layout gds picture test check modulator crossings psrr-tran flow datasheet clean
+.PHONY: all build venv gmid coefficients range layout gds picture test check modulator crossings psrr-tran flow datasheet clean
 
 all: build modulator
 
@@ -84,6 +84,14 @@ $(GMID): yarrin/gmid.py $(VENV)/.done
 
 coefficients: venv
 	$(PY) -m yarrin.coefficients
+
+# The first OTA's output range at the locked corners, which the coefficient selection reads. The
+# rejection bench fails at a corner where the loop's swing leaves that range, and the range is
+# written all the same.
+RANGE_CORNERS := tt,ss_cold,ss_hot,ff_hot
+range: build
+	-$(SIGNOFF) sim $(CONFIG) ota1_psrr --corner $(RANGE_CORNERS) --samples 0 -j $(JOBS) --out build/range
+	$(PY) -m yarrin.ota_range build/range/spec
 
 # Main job: the modulator bench at one corner
 modulator: build

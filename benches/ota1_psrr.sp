@@ -111,6 +111,71 @@ set phases = ( phi1 phi2 )
 set sel1 = ( 1 0 )
 set sel2 = ( 0 1 )
 set seld = ( 0 1 )
+* output range: the largest state, either sign and phase, with every OTA device saturated
+* The replicas' saturation voltages do not move with the output state, so one operating point gives
+* them and a DC sweep of the state gives every drain-source voltage. The coefficient selection
+* scales both integrators to this range (make range).
+set range = 1
+set k = 1
+foreach phase $phases
+  alter vsel1 dc = $sel1[$k]
+  alter vsel2 dc = $sel2[$k]
+  alter vseld dc = $seld[$k]
+  alter vselr dc = 0
+  alter vstate dc = 0
+  op
+  let vdss = @n.xbias.xm1$pvdss
+  set top = $&vdss
+  let vdss = @n.xbias.xmpca$pvdss
+  set pcascode = $&vdss
+  let vdss = @n.xbias.xmnca$nvdss
+  set ncascode = $&vdss
+  let vdss = @n.xbias.xmnpc$nvdss
+  set sink = $&vdss
+  foreach sign 1 -1
+    let stop = $sign * 0.6
+    let step = $sign * 0.005
+    dc vstate 0 $&stop $&step
+    * elementwise minimum, (a + b - |a - b|)/2
+    let worst = v(vdd) - v(xota.tail) - $top
+    let m = v(xota.tail) - v(xota.foldp) - $top
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(xota.tail) - v(xota.foldm) - $top
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(vdd) - v(xota.srcp) - $top
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(vdd) - v(xota.srcm) - $top
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(xota.srcp) - v(outp) - $pcascode
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(xota.srcm) - v(outm) - $pcascode
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(outp) - v(xota.foldp) - $ncascode
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(outm) - v(xota.foldm) - $ncascode
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(xota.foldp) - $sink
+    let worst = (worst + m - abs(worst - m))/2
+    let m = v(xota.foldm) - $sink
+    let worst = (worst + m - abs(worst - m))/2
+    * the first state that leaves saturation; a sweep that never does reads 10
+    let first = vecmin(abs(v(vstate)) + 10 * (worst ge 0))
+    let reach = first - 0.005
+    echo range_$phase with sign $sign: first state out of saturation $&first V
+    if reach < $range
+      set range = $&reach
+    end
+    destroy all
+  end
+  let next = $k + 1
+  set k = $&next
+end
+if $range > 0 and $range < 0.6
+  echo sat_range_v = $range
+else
+  echo no state in saturation up to 0.6 V, or none at all: no range figure
+end
+
 * differential output states: balance and quarters of v1's peak swing, both signs
 * The peak is the coefficient selection's worst v1 peak, rounded up to the millivolt, and a test
 * holds it to that figure.
