@@ -179,7 +179,7 @@ end
 * differential output states: balance and quarters of v1's peak swing, both signs
 * The peak is the coefficient selection's worst v1 peak, rounded up to the millivolt, and a test
 * holds it to that figure.
-set peak = 0.397
+set peak = 0.230
 set fractions = ( 0 -0.25 0.25 -0.5 0.5 -0.75 0.75 -1 1 )
 set ext = .txt
 set curve = 1

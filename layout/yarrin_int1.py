@@ -182,19 +182,21 @@ def down(cell, x, y, line):
 
 PX, PY = 15.0, 17.6     # unit pitch; the wide x gap holds the dummies' plate ties
 UNIT = 11.95
-# Rows from the top, inner nine by nine. P and M are Cs1 units of each side, p and m are Cf1 units,
-# and '.' is a dummy. Every group has its centroid on the centre unit, and the array mirrors onto
-# itself with the sides exchanged.
+# Rows from the top, inner eleven by eleven. P and M are Cs1 units of each side, p and m are Cf1
+# units, and '.' is a dummy. Every group has its centroid on the centre unit, and the Cf1 units of
+# the two sides mostly alternate.
 PATTERN = """
-    . m p m m p m p .
-    p p m p p m p m m
-    p m P M p P M p m
-    m p m P m M p m p
-    p m p M . P m p m
-    m p M m p p P m p
-    p m P M m P M p m
-    m p m p m m p m p
-    . m p m p p m p .
+    p m p m p m p m p m p
+    m p m p m p m p m p m
+    p m p p p P p m p m p
+    m m m m M P P m m m m
+    p m p m p M m M p m p
+    p p M p m . P p M p m
+    p m p m P m p M p p p
+    m p m m m p p m m p m
+    p m M P p m P m p m p
+    m p m p m p m p m p m
+    p m p m p m p m p m p
 """
 UNIT_NETS = {"P": ("TOPP", "BOTP"), "M": ("TOPM", "BOTM"), "p": ("VGM", "OUTP"), "m": ("VGP", "OUTM")}
 LEFT_NETS = {"TOPP", "BOTP", "VGM", "OUTP"}

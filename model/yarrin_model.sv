@@ -10,14 +10,14 @@
 module yarrin_model #(
     // capacitor unit counts of the netlists
     parameter int  CS1_UNITS = 7,
-    parameter int  CF1_UNITS = 31,
-    parameter int  C4_UNITS = 22,
-    parameter int  C5_UNITS = 5,
-    parameter int  CF2_UNITS = 27,
-    parameter int  CV1_UNITS = 9,
-    parameter int  CV2_UNITS = 11,
+    parameter int  CF1_UNITS = 53,
+    parameter int  C4_UNITS = 23,
+    parameter int  C5_UNITS = 3,
+    parameter int  CF2_UNITS = 29,
+    parameter int  CV1_UNITS = 15,
+    parameter int  CV2_UNITS = 19,
     parameter real CS1_FARAD = 1.499e-12,
-    parameter real C5_FARAD = 0.367e-12,
+    parameter real C5_FARAD = 0.2205e-12,
 
     // OTAs in their phase-2 feedback
     parameter real GAIN1 = 1000.0,

@@ -34,9 +34,8 @@ XMSINK sense BEN VSS VSS sg13_lv_nmos w=0.15u l=20u
 * NMOS cascode gate, self-cascode replica
 * XMNCA is one OTA cascode finger. XMNCB sets the fold node. At 0.55 um the fold sat at 0.31 to
 * 0.32 V at ss_hot_bcs and ff_lv_hot, where the gain peaks, but with the outputs 135 mV apart the
-* low side's NMOS cascode left saturation by 17 mV there; at 0.7 um the fold is about 10 mV lower,
-* every output device keeps 22 mV at those crossings and the sinks 23 mV, for 1.2 dB of gain
-* (57.3 dB at ss_hot).
+* low side's NMOS cascode left saturation there; at 0.7 um it keeps 27 mV at ss_hot_bcs and the
+* sinks 19 mV at ff_lv_hot in that state, and the gain is 57.1 dB at ss_hot.
 XMPNC VBNC VBP VDD VDD sg13_lv_pmos w=6u l=1u
 XMNCA VBNC VBNC nx VSS sg13_lv_nmos w=5u l=1.5u
 XMNCB nx VBNC VSS VSS sg13_lv_nmos w=0.7u l=2u
@@ -51,8 +50,8 @@ XMNR nr VBN VSS VSS sg13_lv_nmos w=5.4u l=6u
 * PMOS cascode gate, self-cascode replica
 * XMSWP cuts this branch in power-down, and VBPC then drifts low, which is harmless behind the off sources.
 * XMPCB at L = 1.2 um and 1.25 um wide raises the sources' drains so that the PMOS cascodes keep
-* 29 mV at ff_lv_hot with the outputs 135 mV apart (1 um left 10 mV less); the top sources keep
-* at least 54 mV (ss_cold).
+* 45 mV at the hot 1.08 V crossings with the outputs 135 mV apart; the top sources keep at least
+* 44 mV (ss_hot).
 XMSWP ptop BENB VDD VDD sg13_lv_pmos w=8u l=0.5u
 XMPCB px VBPC ptop VDD sg13_lv_pmos w=1.25u l=1.2u
 XMPCA VBPC VBPC px VDD sg13_lv_pmos w=6u l=0.5u

@@ -1,9 +1,9 @@
 * yarrin_comp: passive summer, StrongARM latch, SR latch and decision-done
 .subckt yarrin_comp VDD VSS V1P V1M V2P V2M VCM P2 P2B LAT BIT DECP DECM DONE
 
-* summing capacitors, 9 units on v1 and 11 on v2, 73.5 fF each
+* summing capacitors, 15 units on v1 and 19 on v2, 73.5 fF each
 * Outside phi2 the bottom plates follow v1 and v2 while the top plates float, so the summing
-* nodes carry (9 v1 + 11 v2)/20 with no sampling delay. Phi2 puts both plates back on VCM.
+* nodes carry (15 v1 + 19 v2)/34 with no sampling delay. Phi2 puts both plates back on VCM.
 XCV1P1 sump b1p cap_cmim w=7u l=7u
 XCV1P2 sump b1p cap_cmim w=7u l=7u
 XCV1P3 sump b1p cap_cmim w=7u l=7u
@@ -13,6 +13,12 @@ XCV1P6 sump b1p cap_cmim w=7u l=7u
 XCV1P7 sump b1p cap_cmim w=7u l=7u
 XCV1P8 sump b1p cap_cmim w=7u l=7u
 XCV1P9 sump b1p cap_cmim w=7u l=7u
+XCV1P10 sump b1p cap_cmim w=7u l=7u
+XCV1P11 sump b1p cap_cmim w=7u l=7u
+XCV1P12 sump b1p cap_cmim w=7u l=7u
+XCV1P13 sump b1p cap_cmim w=7u l=7u
+XCV1P14 sump b1p cap_cmim w=7u l=7u
+XCV1P15 sump b1p cap_cmim w=7u l=7u
 XCV1M1 summ b1m cap_cmim w=7u l=7u
 XCV1M2 summ b1m cap_cmim w=7u l=7u
 XCV1M3 summ b1m cap_cmim w=7u l=7u
@@ -22,6 +28,12 @@ XCV1M6 summ b1m cap_cmim w=7u l=7u
 XCV1M7 summ b1m cap_cmim w=7u l=7u
 XCV1M8 summ b1m cap_cmim w=7u l=7u
 XCV1M9 summ b1m cap_cmim w=7u l=7u
+XCV1M10 summ b1m cap_cmim w=7u l=7u
+XCV1M11 summ b1m cap_cmim w=7u l=7u
+XCV1M12 summ b1m cap_cmim w=7u l=7u
+XCV1M13 summ b1m cap_cmim w=7u l=7u
+XCV1M14 summ b1m cap_cmim w=7u l=7u
+XCV1M15 summ b1m cap_cmim w=7u l=7u
 XCV2P1 sump b2p cap_cmim w=7u l=7u
 XCV2P2 sump b2p cap_cmim w=7u l=7u
 XCV2P3 sump b2p cap_cmim w=7u l=7u
@@ -33,6 +45,14 @@ XCV2P8 sump b2p cap_cmim w=7u l=7u
 XCV2P9 sump b2p cap_cmim w=7u l=7u
 XCV2P10 sump b2p cap_cmim w=7u l=7u
 XCV2P11 sump b2p cap_cmim w=7u l=7u
+XCV2P12 sump b2p cap_cmim w=7u l=7u
+XCV2P13 sump b2p cap_cmim w=7u l=7u
+XCV2P14 sump b2p cap_cmim w=7u l=7u
+XCV2P15 sump b2p cap_cmim w=7u l=7u
+XCV2P16 sump b2p cap_cmim w=7u l=7u
+XCV2P17 sump b2p cap_cmim w=7u l=7u
+XCV2P18 sump b2p cap_cmim w=7u l=7u
+XCV2P19 sump b2p cap_cmim w=7u l=7u
 XCV2M1 summ b2m cap_cmim w=7u l=7u
 XCV2M2 summ b2m cap_cmim w=7u l=7u
 XCV2M3 summ b2m cap_cmim w=7u l=7u
@@ -44,6 +64,14 @@ XCV2M8 summ b2m cap_cmim w=7u l=7u
 XCV2M9 summ b2m cap_cmim w=7u l=7u
 XCV2M10 summ b2m cap_cmim w=7u l=7u
 XCV2M11 summ b2m cap_cmim w=7u l=7u
+XCV2M12 summ b2m cap_cmim w=7u l=7u
+XCV2M13 summ b2m cap_cmim w=7u l=7u
+XCV2M14 summ b2m cap_cmim w=7u l=7u
+XCV2M15 summ b2m cap_cmim w=7u l=7u
+XCV2M16 summ b2m cap_cmim w=7u l=7u
+XCV2M17 summ b2m cap_cmim w=7u l=7u
+XCV2M18 summ b2m cap_cmim w=7u l=7u
+XCV2M19 summ b2m cap_cmim w=7u l=7u
 
 * bottom plates to v1 and v2 while phi2 is low
 * These gates stay on through the non-overlap, when the latch fires. With the bottom plates

@@ -48,7 +48,7 @@ XCS1M5 TOPM BOTM cap_cmim w=11.95u l=11.95u
 XCS1M6 TOPM BOTM cap_cmim w=11.95u l=11.95u
 XCS1M7 TOPM BOTM cap_cmim w=11.95u l=11.95u
 
-* Cf1, 31 units each side: INP's charge reaches OUTP
+* Cf1, 53 units each side: INP's charge reaches OUTP
 XCF1P1 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P2 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P3 VGM OUTP cap_cmim w=11.95u l=11.95u
@@ -80,6 +80,28 @@ XCF1P28 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P29 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P30 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1P31 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P32 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P33 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P34 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P35 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P36 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P37 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P38 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P39 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P40 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P41 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P42 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P43 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P44 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P45 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P46 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P47 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P48 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P49 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P50 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P51 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P52 VGM OUTP cap_cmim w=11.95u l=11.95u
+XCF1P53 VGM OUTP cap_cmim w=11.95u l=11.95u
 XCF1M1 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M2 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M3 VGP OUTM cap_cmim w=11.95u l=11.95u
@@ -111,5 +133,27 @@ XCF1M28 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M29 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M30 VGP OUTM cap_cmim w=11.95u l=11.95u
 XCF1M31 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M32 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M33 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M34 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M35 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M36 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M37 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M38 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M39 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M40 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M41 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M42 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M43 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M44 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M45 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M46 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M47 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M48 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M49 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M50 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M51 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M52 VGP OUTM cap_cmim w=11.95u l=11.95u
+XCF1M53 VGP OUTM cap_cmim w=11.95u l=11.95u
 
 .ends yarrin_int1_sc

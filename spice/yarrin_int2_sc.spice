@@ -2,7 +2,7 @@
 .subckt yarrin_int2_sc VDD VSS INP INN V1P V1M REFP REFN VCMI VGP VGM OUTP OUTM P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
 
 * v1 sampling gates, bottom plates of C4
-* v1 swings 0.34 to 0.74 V; 6/0.13 gates give under 2 ns with 1.3 pF at ss_cold
+* v1 swings 0.43 to 0.65 V a side, C4 is 1.7 pF
 XS4P_N B4P P1D V1P VSS sg13_lv_nmos w=6u l=0.13u
 XS4P_P B4P P1DB V1P VDD sg13_lv_pmos w=6u l=0.13u
 XS4M_N B4M P1D V1M VSS sg13_lv_nmos w=6u l=0.13u
@@ -14,22 +14,22 @@ XS4X_N B4P P2 B4M VSS sg13_lv_nmos w=4u l=0.13u
 XS4X_P B4P P2B B4M VDD sg13_lv_pmos w=4u l=0.13u
 
 * Input sampling gates of C5, inverted
-* C5 is 0.3 pF, so 4/0.13 gates keep the time constant with the 1 kohm source under 2 ns
+* C5 is 0.22 pF behind the 1 kohm source
 XS5P_N B5P P1D INN VSS sg13_lv_nmos w=4u l=0.13u
 XS5P_P B5P P1DB INN VDD sg13_lv_pmos w=4u l=0.13u
 XS5M_N B5M P1D INP VSS sg13_lv_nmos w=4u l=0.13u
 XS5M_P B5M P1DB INP VDD sg13_lv_pmos w=4u l=0.13u
 
 * Reference switches of C5
-* C5 is 0.37 pF. Scaled from 150 ohm for a 10/0.13 um gate at 0.24 V and ss_cold, 2 um gives
-* about 0.3 ns, far inside phi2.
+* C5 is 0.22 pF. Scaled from 150 ohm for a 10/0.13 um gate at 0.24 V and ss_cold, 2 um gives
+* about 0.2 ns, far inside phi2.
 XRPP_P B5P DPB REFP VDD sg13_lv_pmos w=2u l=0.13u
 XRPN_N B5P DN REFN VSS sg13_lv_nmos w=2u l=0.13u
 XRMN_N B5M DP REFN VSS sg13_lv_nmos w=2u l=0.13u
 XRMP_P B5M DNB REFP VDD sg13_lv_pmos w=2u l=0.13u
 
 * Top plates to VCMI in phi1
-* NMOS with 0.78 V of drive at VCMI, sized in proportion to C4 (1.6 pF) and C5 (0.37 pF)
+* NMOS with 0.78 V of drive at VCMI, sized for C4 (1.7 pF) and C5 (0.22 pF)
 XT4CP T4P P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u
 XT4CM T4M P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u
 XT5CP T5P P1 VCMI VSS sg13_lv_nmos w=1u l=0.13u
@@ -70,6 +70,7 @@ XC4P19 T4P B4P cap_cmim w=7u l=7u
 XC4P20 T4P B4P cap_cmim w=7u l=7u
 XC4P21 T4P B4P cap_cmim w=7u l=7u
 XC4P22 T4P B4P cap_cmim w=7u l=7u
+XC4P23 T4P B4P cap_cmim w=7u l=7u
 XC4M1 T4M B4M cap_cmim w=7u l=7u
 XC4M2 T4M B4M cap_cmim w=7u l=7u
 XC4M3 T4M B4M cap_cmim w=7u l=7u
@@ -92,18 +93,15 @@ XC4M19 T4M B4M cap_cmim w=7u l=7u
 XC4M20 T4M B4M cap_cmim w=7u l=7u
 XC4M21 T4M B4M cap_cmim w=7u l=7u
 XC4M22 T4M B4M cap_cmim w=7u l=7u
+XC4M23 T4M B4M cap_cmim w=7u l=7u
 
 * C5, inverted input and the DAC
 XC5P1 T5P B5P cap_cmim w=7u l=7u
 XC5P2 T5P B5P cap_cmim w=7u l=7u
 XC5P3 T5P B5P cap_cmim w=7u l=7u
-XC5P4 T5P B5P cap_cmim w=7u l=7u
-XC5P5 T5P B5P cap_cmim w=7u l=7u
 XC5M1 T5M B5M cap_cmim w=7u l=7u
 XC5M2 T5M B5M cap_cmim w=7u l=7u
 XC5M3 T5M B5M cap_cmim w=7u l=7u
-XC5M4 T5M B5M cap_cmim w=7u l=7u
-XC5M5 T5M B5M cap_cmim w=7u l=7u
 
 * Cf2
 XCF2P1 VGM OUTP cap_cmim w=7u l=7u
@@ -133,6 +131,8 @@ XCF2P24 VGM OUTP cap_cmim w=7u l=7u
 XCF2P25 VGM OUTP cap_cmim w=7u l=7u
 XCF2P26 VGM OUTP cap_cmim w=7u l=7u
 XCF2P27 VGM OUTP cap_cmim w=7u l=7u
+XCF2P28 VGM OUTP cap_cmim w=7u l=7u
+XCF2P29 VGM OUTP cap_cmim w=7u l=7u
 XCF2M1 VGP OUTM cap_cmim w=7u l=7u
 XCF2M2 VGP OUTM cap_cmim w=7u l=7u
 XCF2M3 VGP OUTM cap_cmim w=7u l=7u
@@ -160,6 +160,8 @@ XCF2M24 VGP OUTM cap_cmim w=7u l=7u
 XCF2M25 VGP OUTM cap_cmim w=7u l=7u
 XCF2M26 VGP OUTM cap_cmim w=7u l=7u
 XCF2M27 VGP OUTM cap_cmim w=7u l=7u
+XCF2M28 VGP OUTM cap_cmim w=7u l=7u
+XCF2M29 VGP OUTM cap_cmim w=7u l=7u
 
 * Wire loads (estimates)
 XWB4P B4P VSS cparasitic c=20f

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from yarrin import coefficients as co
+from yarrin.ota_range import RangeError, ranges_from_run, read_range, write_range
 
 ROOT = Path(__file__).resolve().parent.parent
 SET_1 = co.CANDIDATES["1"]
@@ -226,11 +227,17 @@ def test_garbled_loop_input_fails(chosen):
 
 def test_swings_of_chosen_set_are_scaled_and_in_range(chosen):
     first, second = co.worst(chosen.realised_swings)
-    assert 0.36 <= first <= co.OTA_RANGE
-    assert 0.36 <= second <= co.OTA_RANGE
+    assert 0.85 * co.SWING_TARGET <= first <= co.OTA_RANGE
+    assert 0.85 * co.SWING_TARGET <= second <= co.OTA_RANGE
     ideal = co.ideal_loop(SET_1)
     a, b = (co.SWING_TARGET / x for x in co.worst(co.peak_swings(ideal)))
-    assert co.worst(co.peak_swings(co.scaled_loop(ideal, a, b))) == pytest.approx((0.4, 0.4))
+    assert co.worst(co.peak_swings(co.scaled_loop(ideal, a, b))) == pytest.approx((co.SWING_TARGET,) * 2)
+
+
+def test_selection_scales_to_the_smallest_simulated_range():
+    simulated = read_range()
+    assert co.OTA_RANGE == simulated.volts == min(simulated.corners.values())
+    assert co.SWING_TARGET == pytest.approx(0.8 * simulated.volts)
 
 
 def test_largest_dc_input_known_answer(chosen):
@@ -261,8 +268,11 @@ def test_chosen_capacitors_obey_unit_rules(chosen):
     capacitors = {c.name: c for c in chosen.realisation.capacitors}
     assert set(capacitors) == set(co.ARRAY_NAMES)
     for capacitor in capacitors.values():
-        assert 1 <= capacitor.units <= 32
+        most = co.FIRST_PER_SIDE if capacitor.block == "first" else 32
+        assert 1 <= capacitor.units <= most
         assert capacitor.side_um >= 7.0
+    assert capacitors["CS1"].units == co.CS1_UNITS
+    assert 2 * (capacitors["CS1"].units + capacitors["CF1"].units) + 1 <= co.FIRST_ARRAY_SIDE ** 2
     assert capacitors["CS1"].farad == pytest.approx(1.5e-12, rel=0.005)
     assert capacitors["CS1"].side_um == capacitors["CF1"].side_um
     assert capacitors["C4"].side_um == capacitors["C5"].side_um == capacitors["CF2"].side_um
@@ -319,3 +329,58 @@ def test_rejection_bench_reads_the_peak_swing(chosen):
     assert peaks[0] == pytest.approx(math.ceil(first * 1000) / 1000, abs=1e-9)
     fractions = [line for line in deck.splitlines() if line.startswith("set fractions")]
     assert fractions == ["set fractions = ( 0 -0.25 0.25 -0.5 0.5 -0.75 0.75 -1 1 )"]
+
+
+# The OTA's range
+
+def test_range_file_gives_the_smallest_corner_in_either_order(tmp_path):
+    rows = {"tt": 0.485, "ss_hot": 0.285, "ff_hot": 0.45}
+    for order in (list(rows.items()), list(reversed(rows.items()))):
+        result = write_range(dict(order), tmp_path / "range.csv", source="a test")
+        assert (result.volts, result.corner) == (0.285, "ss_hot")
+        assert result.corners == rows
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# only a comment\n",
+    "corner,volts\ntt,0.4\n",
+    "corner,range_v\n",
+    "corner,range_v\ntt,wide\n",
+    "corner,range_v\ntt,0.4,extra\n",
+    "corner,range_v\ntt,0.4\ntt,0.3\n",
+    "corner,range_v\ntt,-0.1\n",
+    "corner,range_v\ntt,nan\n",
+    "corner,range_v\ntt,0.7\n",
+])
+def test_garbled_range_file_fails(tmp_path, text):
+    path = tmp_path / "range.csv"
+    path.write_text(text)
+    with pytest.raises(RangeError):
+        read_range(path)
+    with pytest.raises(RangeError):
+        read_range(tmp_path / "missing.csv")
+
+
+def _range_log(folder, corner, text):
+    log = folder / "ota1_psrr" / corner / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_ranges_are_read_from_each_corner_log(tmp_path):
+    _range_log(tmp_path, "ss_hot", "range_phi1 with sign 1: first state out of saturation 0.29 V\n"
+                                   "sat_range_v = 0.285\npsrr_db = 61.3\n")
+    _range_log(tmp_path, "tt", "sat_range_v = 0.485\n")
+    assert ranges_from_run(tmp_path) == {"ss_hot": 0.285, "tt": 0.485}
+
+
+@pytest.mark.parametrize("text", ["psrr_db = 61.3\n", "sat_range_v = 0.3\nsat_range_v = 0.3\n",
+                                  "sat_range_v = about 0.3\n"])
+def test_a_run_without_one_range_figure_fails(tmp_path, text):
+    _range_log(tmp_path, "tt", "sat_range_v = 0.485\n")
+    _range_log(tmp_path, "ss_hot", text)
+    with pytest.raises(RangeError):
+        ranges_from_run(tmp_path)
+    with pytest.raises(RangeError):
+        ranges_from_run(tmp_path / "nothing")

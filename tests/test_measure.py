@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from yarrin.measure import RecordError, bit_mean, crossings, read_wrdata, settle_time
+from yarrin.measure import RecordError, bit_mean, crossings, first_integrator_gain, read_wrdata, settle_time
 
 PERIOD = 195.3125e-9
 
@@ -78,7 +78,8 @@ def _settle_record(path, tau, kick):
     t = np.linspace(0, 300e-9, 30001)
     p2 = np.interp(t, [0, 100e-9, 100.5e-9, 189.5e-9, 190e-9, 300e-9], [0, 0, 1.2, 1.2, 0, 0])
     rst = np.interp(t, [0, 50e-9, 50.5e-9, 300e-9], [1.2, 1.2, 0, 0])
-    v1 = np.where(t > 100e-9, -0.27 * (1 - np.exp(-(t - 100e-9) / tau)), 0.0)
+    step = -2 * 0.6 * first_integrator_gain()
+    v1 = np.where(t > 100e-9, step * (1 - np.exp(-(t - 100e-9) / tau)), 0.0)
     v1 = v1 + np.where(t > 189.75e-9, kick, 0.0)
     np.savetxt(path / "settle.txt", np.column_stack([t, p2, t, v1, t, rst]))
 
@@ -90,7 +91,7 @@ def test_settle_figure_ignores_the_closing_edge(tmp_path):
     figures = settle(tmp_path, 1.2, 0.6)
     assert figures["settle_ns"] == pytest.approx(tau * np.log(1e3) * 1e9, rel=0.03)
     # the step counts from phi2 at VDD/2, a quarter of a nanosecond into the edge
-    assert figures["step_mv"] == pytest.approx(-270 * np.exp(-0.25e-9 / tau), rel=0.01)
+    assert figures["step_mv"] == pytest.approx(-1.2e3 * first_integrator_gain() * np.exp(-0.25e-9 / tau), rel=0.01)
     _settle_record(tmp_path, 2 * tau, kick=0.0)
     assert settle(tmp_path, 1.2, 0.6)["settle_ns"] > 1.8 * figures["settle_ns"]
 
@@ -106,7 +107,7 @@ def test_settle_figure_needs_one_release(tmp_path):
 
 def test_settle_figure_refuses_a_step_of_the_wrong_size(tmp_path):
     from yarrin.measure import first_integrator_gain, settle
-    assert first_integrator_gain() == pytest.approx(7 / 31)
+    assert first_integrator_gain() == pytest.approx(7 / 53)
     _settle_record(tmp_path, 6e-9, kick=0.0)
     with pytest.raises(RecordError, match="stepped"):
         settle(tmp_path, 1.2, 1.2)
@@ -170,7 +171,7 @@ def test_modulator_refuses_a_cycle_without_a_decision(tmp_path):
 def _offset_record(path, name, first, vos, leak, cycles=24):
     """Phi2 ends every 195 ns after a release at 100 ns; v1 moves by g1 (vos - y vref) plus a leak term."""
     period = 195.3125e-9
-    gain, vref = 7 / 31, 0.6
+    gain, vref = first_integrator_gain(), 0.6
     t = np.arange(0, 100e-9 + (cycles + 1) * period, 0.25e-9)
     phase = ((t - 100e-9) % period) / period
     p2 = np.where((t > 100e-9) & (phase > 0.5) & (phase < 0.95), 1.2, 0.0)
@@ -195,7 +196,7 @@ def test_offset_of_a_known_drift_in_both_pattern_orders(tmp_path):
     _offset_record(tmp_path, "offset_first_low.txt", -1, 1.5e-3, 20e-6)
     figures = offset(tmp_path, 1.2, 0.6)
     assert figures["offset_mv"] == pytest.approx(1.5, rel=0.02)
-    assert figures["leak_mv"] == pytest.approx(20e-3 / (7 / 31), rel=0.02)
+    assert figures["leak_mv"] == pytest.approx(20e-3 / first_integrator_gain(), rel=0.02)
     # a negative offset reads negative, and the leak alone averages out
     _offset_record(tmp_path, "offset_first_high.txt", +1, -0.7e-3, 0.0)
     _offset_record(tmp_path, "offset_first_low.txt", -1, -0.7e-3, 0.0)

@@ -16,7 +16,7 @@ VREF = 0.6
 def test_unit_counts_of_the_schematics():
     text = "\n".join((ROOT / "spice" / f"yarrin_{cell}.spice").read_text() for cell in ("int1_sc", "int2_sc", "comp"))
     counts, sizes = model_bench.unit_counts(text)
-    assert counts == {"cs1": 7, "cf1": 31, "c4": 22, "c5": 5, "cf2": 27, "cv1": 9, "cv2": 11}
+    assert counts == {"cs1": 7, "cf1": 53, "c4": 23, "c5": 3, "cf2": 29, "cv1": 15, "cv2": 19}
     assert sizes["cs1"] == pytest.approx(11.95 ** 2)
     assert sizes["c4"] == pytest.approx(49.0)
 
@@ -57,7 +57,7 @@ def test_unit_counts_of_the_merged_extraction():
     assert reduced.is_file(), "make layout builds the merged extraction"
     text = reduced.read_text() + "\n".join((ROOT / "spice" / f"yarrin_{cell}.spice").read_text() for cell in ("int2_sc", "comp"))
     counts, _ = model_bench.unit_counts(text)
-    assert (counts["cs1"], counts["cf1"]) == (7, 31)
+    assert (counts["cs1"], counts["cf1"]) == (7, 53)
 
 
 def test_unit_counts_refuse_unequal_units_and_a_missing_cell():
@@ -228,8 +228,8 @@ def test_corrected_mean_takes_out_the_integrator_change():
 # The model itself, in Icarus
 
 def ideal_loop():
-    a1, a4, a5 = 7 / 31, 22 / 27, 5 / 27
-    return Loop((0, 0, a1, -a1), (a4, 0, -a5, -a5), (9 / 20, 11 / 20, 0))
+    a1, a4, a5 = 7 / 53, 23 / 29, 3 / 29
+    return Loop((0, 0, a1, -a1), (a4, 0, -a5, -a5), (15 / 34, 19 / 34, 0))
 
 
 def test_ideal_model_is_the_selected_loop_bit_for_bit(tmp_path):

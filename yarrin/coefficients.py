@@ -10,12 +10,13 @@ from pathlib import Path
 import numpy as np
 from numpy.polynomial import polynomial as poly
 
+from yarrin.ota_range import read_range
+
 PATHS = tuple(f"g{k}" for k in range(1, 16))
 TOLERANCE = 1e-9
 
 VREF = 0.6
-OTA_RANGE = 0.5
-SWING_TARGET = 0.8 * OTA_RANGE
+SWING_SHARE = 0.8
 TONE_DBFS = -3.0
 DC_SWING_INPUT = 0.5
 
@@ -23,6 +24,12 @@ CS1_FARAD = 1.5e-12
 CMIM_FARAD_PER_UM2 = 1.5e-15
 MIN_SIDE_UM = 7.0
 MAX_UNITS = 32
+RATIO_LIMIT = 0.02
+# The first integrator's common-centroid array: CS1 in 7 units a side, and every unit of both
+# sides in an 11 by 11 grid with a dummy at its centre. Its feedback count may pass MAX_UNITS.
+CS1_UNITS = 7
+FIRST_ARRAY_SIDE = 11
+FIRST_PER_SIDE = (FIRST_ARRAY_SIDE ** 2 - 1) // 2
 SCALE_STEP = 0.0025
 SCALE_STEPS = 20
 ROUNDING_ERROR = 0.005
@@ -78,6 +85,11 @@ class ScheduleError(CoefficientError):
 
 class MeasurementError(CoefficientError):
     """A waveform or bitstream that cannot be measured."""
+
+
+RANGE = read_range()
+OTA_RANGE = RANGE.volts
+SWING_TARGET = SWING_SHARE * OTA_RANGE
 
 
 # Gain lists
@@ -555,22 +567,25 @@ def _side_for(farad):
     return round(math.sqrt(farad / CMIM_FARAD_PER_UM2), 2)
 
 
-def round_ratios(targets, limit=None):
+def round_ratios(targets, limit=None, fixed=None, per_side=None):
     """Unit counts (feedback, branch counts) for target ratios branch/feedback.
 
     The smallest feedback count with the lowest worst relative error wins, so the
     answer does not depend on the order of the targets. `limit` caps branch counts
-    by name."""
+    by name, `fixed` sets them, and `per_side` caps all units of a side together."""
     limit = limit or {}
+    fixed = fixed or {}
     if not targets:
         raise RealisationError("an integrator with no input branch")
     for name, value in targets.items():
         if not (math.isfinite(value) and value > 0):
             raise RealisationError(f"branch {name} has a ratio of {value}")
     best = None
-    for feedback in range(1, MAX_UNITS + 1):
-        counts = {name: int(round(value * feedback)) for name, value in targets.items()}
-        if any(c < 1 or c > min(MAX_UNITS, limit.get(name, MAX_UNITS)) for name, c in counts.items()):
+    for feedback in range(1, (per_side or MAX_UNITS) + 1):
+        counts = {name: fixed.get(name, int(round(value * feedback))) for name, value in targets.items()}
+        if any(c < 1 or c > limit.get(name, MAX_UNITS) for name, c in counts.items()):
+            continue
+        if per_side is not None and feedback + sum(counts.values()) > per_side:
             continue
         error = max(abs(counts[name] / feedback - value) / value for name, value in targets.items())
         if best is None or error < best[0] - 1e-12:
@@ -601,7 +616,7 @@ def round_weights(weights):
     return best[1]
 
 
-def round_scaled(targets_at, scale, limit=None):
+def round_scaled(targets_at, scale, limit=None, fixed=None, per_side=None):
     """Round one integrator while letting its state scale float by up to 5%.
 
     The scale only sets the swing, so a nearby scale whose ratios round better is
@@ -612,7 +627,7 @@ def round_scaled(targets_at, scale, limit=None):
         trial = scale * (1 + SCALE_STEP * step)
         targets = targets_at(trial)
         try:
-            feedback, counts = round_ratios(targets, limit)
+            feedback, counts = round_ratios(targets, limit, fixed, per_side)
         except RealisationError:
             continue
         error = max(abs(counts[n] / feedback - v) / v for n, v in targets.items())
@@ -621,7 +636,10 @@ def round_scaled(targets_at, scale, limit=None):
         if error <= ROUNDING_ERROR:
             break
     if best is None:
-        round_ratios(targets_at(scale), limit)
+        round_ratios(targets_at(scale), limit, fixed, per_side)
+    if best[0] > RATIO_LIMIT:
+        raise RealisationError(f"no unit counts within the limits meet every ratio to {RATIO_LIMIT:.0%} "
+                               f"(closest {best[0]:.1%})")
     return best[1:]
 
 
@@ -632,15 +650,17 @@ def realise(name, gains, first_scale, second_scale):
     capacitors = []
     min_unit = MIN_SIDE_UM ** 2 * CMIM_FARAD_PER_UM2
 
-    # first integrator, unit set by CS1 = 1.5 pF
+    # first integrator, CS1 = 1.5 pF in its units, all of them in the array
     first = _branches(target.first)
     input_branch = "u-y" if "u-y" in first else "u"
     if input_branch not in first:
         raise RealisationError("the first integrator does not sample the input")
-    most_units = int(CS1_FARAD / min_unit)
+    if CS1_FARAD / CS1_UNITS < min_unit:
+        raise RealisationError(f"CS1 in {CS1_UNITS} units falls under the smallest unit")
     first_scale, feedback, counts, targets = round_scaled(
         lambda a: {b: abs(w) for b, w in _branches(scaled_loop(ideal, a, second_scale).first).items()},
-        first_scale, {input_branch: most_units})
+        first_scale, limit={b: FIRST_PER_SIDE for b in first}, fixed={input_branch: CS1_UNITS},
+        per_side=FIRST_PER_SIDE)
     side = _side_for(CS1_FARAD / counts[input_branch])
     first_row = _rounded_row(scaled_loop(ideal, first_scale, second_scale).first, feedback, counts)
     capacitors += _capacitors("first", first, counts, feedback, targets, side)
@@ -668,7 +688,8 @@ def realise(name, gains, first_scale, second_scale):
                                     weight / largest * max(counts.values()), realised))
 
     for capacitor in capacitors:
-        if not 1 <= capacitor.units <= MAX_UNITS:
+        most = FIRST_PER_SIDE if capacitor.block == "first" else MAX_UNITS
+        if not 1 <= capacitor.units <= most:
             raise RealisationError(f"{capacitor.name} needs {capacitor.units} units")
     loop = Loop(tuple(first_row), tuple(second_row), tuple(comparator_row))
     return Realisation(name, first_scale, second_scale, capacitors, loop)
@@ -692,7 +713,7 @@ def verify_schedule(realisation, extra_delay=0, fraction=0.25, tolerance=0.01):
     first, second = worst(peak_swings(realisation.loop, extra_delay))
     if max(first, second) > OTA_RANGE:
         raise ScheduleError(
-            f"peak swing {max(first, second):.3f} V exceeds {OTA_RANGE} V "
+            f"peak swing {max(first, second):.3f} V exceeds {OTA_RANGE:.3f} V "
             f"with an extra delay of {extra_delay}")
     return mean
 
@@ -811,13 +832,17 @@ def evaluate(name, gains):
         candidate.reason = str(error)
         return candidate
     candidate.realisation = realisation
-    candidate.realised_swings = peak_swings(realisation.loop)
+    try:
+        candidate.realised_swings = peak_swings(realisation.loop)
+    except MeasurementError:
+        candidate.reason = "the rounded loop diverges"
+        return candidate
     first, second = worst(candidate.realised_swings)
     if max(first, second) > OTA_RANGE:
-        candidate.reason = f"rounded loop swings to {max(first, second):.3f} V, beyond {OTA_RANGE} V"
+        candidate.reason = f"rounded loop swings to {max(first, second):.3f} V, beyond {OTA_RANGE:.3f} V"
         return candidate
     candidate.kept = True
-    candidate.reason = "swings in range, every capacitor 1 to 32 units"
+    candidate.reason = "swings in range, every capacitor built"
     return candidate
 
 
@@ -869,13 +894,24 @@ def report(candidates, chosen):
         "the thesis publishes, and the tests hold it to Table 5.2 for every set but set 4, whose "
         "published row matches neither form for the gains listed in Chapter 4.",
         "",
-        f"Each integrator is scaled so that its peak differential swing is {SWING_TARGET:.1f} V, "
-        f"80% of the OTA range of +/-{OTA_RANGE:.1f} V at 1.08 V, with full scale +/-{VREF:.1f} V. "
+        f"The OTA's output range is the largest differential output at which the first OTA keeps "
+        f"every device saturated in its switched-capacitor feedback, in both phases and either sign. "
+        f"The ota1_psrr bench sweeps the output state at each corner, and the smallest range, "
+        f"+/-{OTA_RANGE:.3f} V at {RANGE.corner}, sets the scale "
+        f"({', '.join(f'{corner} {volts:.3f} V' for corner, volts in RANGE.corners.items())}; "
+        f"`yarrin/ota_range.csv`, written by `make range`). The second integrator uses the same OTA.",
+        "",
+        f"Each integrator is scaled so that its peak differential swing is {SWING_TARGET:.3f} V, "
+        f"{SWING_SHARE:.0%} of that range, with full scale +/-{VREF:.1f} V. "
         f"The swings come from the clocked single-bit loop driven by a {TONE_DBFS:g} dBFS tone "
         f"({TONE_PERIODS} periods in {SWING_CYCLES} cycles) and by DC inputs of +/-{DC_SWING_INPUT:g} "
         f"of full scale ({DC_CYCLES} cycles from reset). The gains are then rounded to unit "
-        f"capacitors and the rounded loop is simulated again. A set is kept when both swings stay "
-        f"within +/-{OTA_RANGE:.1f} V and every capacitor is 1 to {MAX_UNITS} units.",
+        f"capacitors, each scale floating by up to 5% so that the ratios round well, and the rounded "
+        f"loop is simulated again. CS1 is {CS1_UNITS} units a side, and both sides of the first "
+        f"integrator share one {FIRST_ARRAY_SIDE} by {FIRST_ARRAY_SIDE} common-centroid array with a "
+        f"dummy at its centre, which caps CF1 at {FIRST_PER_SIDE - CS1_UNITS} units. "
+        f"Every other capacitor is 1 to {MAX_UNITS} units, and a set is kept when both swings stay "
+        f"within +/-{OTA_RANGE:.3f} V and every ratio is met to {RATIO_LIMIT:.0%}.",
         "",
         "## Candidates",
         "",
@@ -919,7 +955,7 @@ def report(candidates, chosen):
         "## Capacitors",
         "",
         "Every capacitor is built from equal cap_cmim units on each side of the differential path. "
-        "The first integrator uses a larger unit so that CS1 is 1.5 pF, and the second integrator "
+        f"The first integrator uses a larger unit so that CS1 is 1.5 pF in {CS1_UNITS} units, and the second integrator "
         f"and the comparator use the {MIN_SIDE_UM:g} um minimum. Unit values are the area term at "
         f"{CMIM_FARAD_PER_UM2 * 1e15:g} fF/um2.",
         "",
@@ -967,7 +1003,7 @@ def report(candidates, chosen):
         lines.append(f"| {name} | {first:.3f} | {second:.3f} |")
     lines += [
         "",
-        f"The largest DC input that keeps both swings within +/-{OTA_RANGE:.1f} V is "
+        f"The largest DC input that keeps both swings within +/-{OTA_RANGE:.3f} V is "
         f"{largest:.3f} of full scale (bisection over {DC_CYCLES}-cycle runs from reset, both signs). "
         f"For +0.25 of full scale the rounded loop gives a bitstream mean of {mean:.3f} over "
         f"{MEAN_CYCLES} cycles after {MEAN_SETTLE}.",

@@ -11,6 +11,7 @@ import argparse
 import csv
 import math
 import sys
+import re
 from pathlib import Path
 
 import matplotlib
@@ -30,6 +31,7 @@ OVERLOAD = 1.2
 OVERLOAD_CYCLES = 2000
 STABLE_CYCLES = 4096
 METADATA = {"Software": "yarrin/datasheet.py"}
+CURVE_LINE = re.compile(r"^rejection curve psrr(\d+)\.txt is (phi\d) at (\S+) V$")
 
 
 class DatasheetError(RuntimeError):
@@ -144,6 +146,21 @@ def largest_stable_input(work, overrides, range_v, steps=10):
 
 # Transistor runs
 
+def rejection_curves(log):
+    """Curves of the rejection bench at a balanced output and at the peak states, by their labels."""
+    found = {}
+    if Path(log).is_file():
+        for line in Path(log).read_text().splitlines():
+            match = CURVE_LINE.match(line)
+            if match:
+                found[int(match[1])] = (match[2], float(match[3]))
+    if not found:
+        raise DatasheetError(f"{log} names no rejection curve")
+    peak = max(abs(state) for _, state in found.values())
+    return {curve: f"{phase}, v1 = {state * 1e3:+.0f} mV" if state else f"{phase}, v1 = 0"
+            for curve, (phase, state) in sorted(found.items()) if state == 0 or abs(state) == peak}
+
+
 def loop_plot(run):
     folder = Path(run) / "spec" / "ota1_loop" / "tt"
     rejection = Path(run) / "spec" / "ota1_psrr" / "tt"
@@ -157,9 +174,7 @@ def loop_plot(run):
     gain.set_title("OTA1 loop gain in its SC feedback, tt")
     gain.legend(fontsize=7)
     gain.grid(True, which="both", linewidth=0.3)
-    labels = {1: "phi1, v1 = 0", 2: "phi1, v1 = -135 mV", 3: "phi1, v1 = +135 mV",
-              4: "phi2, v1 = 0", 5: "phi2, v1 = -135 mV", 6: "phi2, v1 = +135 mV"}
-    for curve, label in labels.items():
+    for curve, label in rejection_curves(rejection / "run.log").items():
         data = np.loadtxt(rejection / f"psrr{curve}.txt", ndmin=2)
         reject.semilogx(data[:, 0], data[:, 1], label=label, linewidth=0.8)
     reject.axhline(50, color="red", linewidth=0.6, linestyle=":")

@@ -4,67 +4,69 @@
 
 Yarrin's loop is one of the thirteen path sets published for the fifteen-path second-order structure in "Implementation and Performance Evaluation of Sigma-Delta Modulators" (M. O. Saglamdemir, M.S. thesis, 2007, Chapter 4). Every set gives NTF = (1 - z^-1)^2 and STF = z^-2, and the module checks both to 1e-9 before it uses a set. We rank the sets by the semi-relative sensitivity of |NTF|^2 to the path gains (Chapter 5, eqs. 5.4 to 5.6), computed exactly as g dP/dg. The thesis's own code differentiates the squared numerator and denominator apart, and that form is listed too because it is what its Table 5.2 NTF column holds. The exact STF figure is the one the thesis publishes, and the tests hold it to Table 5.2 for every set but set 4, whose published row matches neither form for the gains listed in Chapter 4.
 
-Each integrator is scaled so that its peak differential swing is 0.4 V, 80% of the OTA range of +/-0.5 V at 1.08 V, with full scale +/-0.6 V. The swings come from the clocked single-bit loop driven by a -3 dBFS tone (5 periods in 8192 cycles) and by DC inputs of +/-0.5 of full scale (4096 cycles from reset). The gains are then rounded to unit capacitors and the rounded loop is simulated again. A set is kept when both swings stay within +/-0.5 V and every capacitor is 1 to 32 units.
+The OTA's output range is the largest differential output at which the first OTA keeps every device saturated in its switched-capacitor feedback, in both phases and either sign. The ota1_psrr bench sweeps the output state at each corner, and the smallest range, +/-0.285 V at ss_hot, sets the scale (ff_hot 0.450 V, ss_cold 0.500 V, ss_hot 0.285 V, tt 0.485 V; `yarrin/ota_range.csv`, written by `make range`). The second integrator uses the same OTA.
+
+Each integrator is scaled so that its peak differential swing is 0.228 V, 80% of that range, with full scale +/-0.6 V. The swings come from the clocked single-bit loop driven by a -3 dBFS tone (5 periods in 8192 cycles) and by DC inputs of +/-0.5 of full scale (4096 cycles from reset). The gains are then rounded to unit capacitors, each scale floating by up to 5% so that the ratios round well, and the rounded loop is simulated again. CS1 is 7 units a side, and both sides of the first integrator share one 11 by 11 common-centroid array with a dummy at its centre, which caps CF1 at 53 units. Every other capacitor is 1 to 32 units, and a set is kept when both swings stay within +/-0.285 V and every ratio is met to 2%.
 
 ## Candidates
 
 | Set | Gains | NTF sensitivity | Thesis-code NTF form | STF sensitivity | Rounded peak v1 (V) | Rounded peak v2 (V) | Kept | Reason |
 |---|---|---|---|---|---|---|---|---|
-| standard | g1 = 1, g4 = 1, g9 = 1, g12 = 2, g13 = 1 | 160.46 | 13.73 | 16.24 | 0.397 | 0.378 | yes | swings in range, every capacitor 1 to 32 units |
-| 1 | g1 = 1, g4 = 1, g5 = 1, g9 = 1, g12 = 1, g13 = 1, g15 = -1 | 104.02 | 9.38 | 17.72 | 0.397 | 0.370 | yes | swings in range, every capacitor 1 to 32 units |
-| 2 | g1 = 1, g2 = -1, g4 = 1, g5 = 1, g9 = 1, g12 = 1, g13 = 1 | 136.47 | 11.76 | 15.85 | 0.397 | 0.378 | yes | swings in range, every capacitor 1 to 32 units |
-| 3 | g1 = 1, g3 = 1, g4 = 1, g9 = 1, g11 = -1, g12 = 2, g13 = -1, g14 = 1 | 127.37 | 34.19 | 15.45 | 0.528 | 0.480 | no | rounded loop swings to 0.528 V, beyond 0.5 V |
-| 4 | g1 = 1, g3 = 0.5, g4 = 1, g9 = 1, g11 = -0.5, g12 = 2, g14 = 0.25 | 135.82 | 18.08 | 14.51 | 0.384 | 0.384 | yes | swings in range, every capacitor 1 to 32 units |
-| 5 | g1 = 1, g4 = 1, g5 = 2, g9 = 1, g13 = 1, g15 = -2 | 160.46 | 13.73 | 27.69 | 0.393 | 0.399 | yes | swings in range, every capacitor 1 to 32 units |
-| 6 | g1 = 1, g5 = -1, g9 = 1, g12 = 1, g13 = -1, g14 = 1, g15 = 1 | 104.02 | 9.38 | 17.72 | 0.370 | 0.397 | yes | swings in range, every capacitor 1 to 32 units |
-| 7 | g1 = 4, g5 = -2, g9 = 1, g12 = 2, g14 = 1, g15 = 0.5 | 160.46 | 13.73 | 27.69 | 0.399 | 0.393 | yes | swings in range, every capacitor 1 to 32 units |
-| 8 | g1 = 1, g3 = -1, g4 = 1, g5 = -2, g9 = 1, g11 = 1, g13 = -1, g14 = 1, g15 = 2 | 127.37 | 34.19 | 41.79 | 0.399 | 0.399 | yes | swings in range, every capacitor 1 to 32 units |
-| 9 | g1 = 2, g3 = 1, g4 = 2, g5 = 2, g9 = 1, g11 = -1, g12 = 2, g14 = 0.5, g15 = -1 | 127.37 | 34.19 | 41.79 | 0.399 | 0.399 | yes | swings in range, every capacitor 1 to 32 units |
-| 10 | g1 = 1, g2 = -2, g4 = 1, g5 = 2, g9 = 1, g13 = 1 | 184.10 | 15.45 | 23.78 | 0.397 | 0.378 | yes | swings in range, every capacitor 1 to 32 units |
-| 11 | g1 = 1, g4 = 1, g5 = 2, g6 = -2, g7 = -4, g9 = 1, g13 = 1 | 184.10 | 15.45 | 66.22 | 0.393 | 0.399 | yes | swings in range, every capacitor 1 to 32 units |
-| 12 | g1 = 1, g2 = 1, g3 = 1, g5 = -1, g9 = 1, g12 = 1, g13 = -1, g14 = 1 | 129.47 | 35.09 | 16.63 | 0.528 | 0.480 | no | rounded loop swings to 0.528 V, beyond 0.5 V |
+| standard | g1 = 1, g4 = 1, g9 = 1, g12 = 2, g13 = 1 | 160.46 | 13.73 | 16.24 | 0.225 | 0.200 | yes | swings in range, every capacitor built |
+| 1 | g1 = 1, g4 = 1, g5 = 1, g9 = 1, g12 = 1, g13 = 1, g15 = -1 | 104.02 | 9.38 | 17.72 | 0.229 | 0.210 | yes | swings in range, every capacitor built |
+| 2 | g1 = 1, g2 = -1, g4 = 1, g5 = 1, g9 = 1, g12 = 1, g13 = 1 | 136.47 | 11.76 | 15.85 | 0.225 | 0.200 | yes | swings in range, every capacitor built |
+| 3 | g1 = 1, g3 = 1, g4 = 1, g9 = 1, g11 = -1, g12 = 2, g13 = -1, g14 = 1 | 127.37 | 34.19 | 15.45 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 314.7%) |
+| 4 | g1 = 1, g3 = 0.5, g4 = 1, g9 = 1, g11 = -0.5, g12 = 2, g14 = 0.25 | 135.82 | 18.08 | 14.51 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 23.8%) |
+| 5 | g1 = 1, g4 = 1, g5 = 2, g9 = 1, g13 = 1, g15 = -2 | 160.46 | 13.73 | 27.69 | 0.229 | 0.223 | yes | swings in range, every capacitor built |
+| 6 | g1 = 1, g5 = -1, g9 = 1, g12 = 1, g13 = -1, g14 = 1, g15 = 1 | 104.02 | 9.38 | 17.72 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 122.1%) |
+| 7 | g1 = 4, g5 = -2, g9 = 1, g12 = 2, g14 = 1, g15 = 0.5 | 160.46 | 13.73 | 27.69 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 2.9%) |
+| 8 | g1 = 1, g3 = -1, g4 = 1, g5 = -2, g9 = 1, g11 = 1, g13 = -1, g14 = 1, g15 = 2 | 127.37 | 34.19 | 41.79 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 245.6%) |
+| 9 | g1 = 2, g3 = 1, g4 = 2, g5 = 2, g9 = 1, g11 = -1, g12 = 2, g14 = 0.5, g15 = -1 | 127.37 | 34.19 | 41.79 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 67.8%) |
+| 10 | g1 = 1, g2 = -2, g4 = 1, g5 = 2, g9 = 1, g13 = 1 | 184.10 | 15.45 | 23.78 | 0.225 | 0.200 | yes | swings in range, every capacitor built |
+| 11 | g1 = 1, g4 = 1, g5 = 2, g6 = -2, g7 = -4, g9 = 1, g13 = 1 | 184.10 | 15.45 | 66.22 | 0.229 | 0.223 | yes | swings in range, every capacitor built |
+| 12 | g1 = 1, g2 = 1, g3 = 1, g5 = -1, g9 = 1, g12 = 1, g13 = -1, g14 = 1 | 129.47 | 35.09 | 16.63 | n/a | n/a | no | no unit counts within the limits meet every ratio to 2% (closest 314.7%) |
 
 ## Chosen set
 
-Set 1 (g1 = 1, g4 = 1, g5 = 1, g9 = 1, g12 = 1, g13 = 1, g15 = -1) has the lowest exact NTF sensitivity among the kept sets, 104.02. It ties with set 6, which is the same loop with the integrators exchanged. The tie goes to the set whose first integrator carries the unshaped error: an error added at the first integrator's input reaches the output with a DC gain of 1.00 here, against 0.00 in the other.
+Set 1 (g1 = 1, g4 = 1, g5 = 1, g9 = 1, g12 = 1, g13 = 1, g15 = -1) has the lowest exact NTF sensitivity among the kept sets, 104.02.
 
 The first integrator integrates u - y, the second integrates v1 - u - y, and the comparator decides on the sign of v1 + v2 after scaling. CS1 samples the input in phi1 and takes the DAC reference in phi2, and C5 does the same with the input sampled with inverted sign.
 
 ## Capacitors
 
-Every capacitor is built from equal cap_cmim units on each side of the differential path. The first integrator uses a larger unit so that CS1 is 1.5 pF, and the second integrator and the comparator use the 7 um minimum. Unit values are the area term at 1.5 fF/um2.
+Every capacitor is built from equal cap_cmim units on each side of the differential path. The first integrator uses a larger unit so that CS1 is 1.5 pF in 7 units, and the second integrator and the comparator use the 7 um minimum. Unit values are the area term at 1.5 fF/um2.
 
 | Capacitor | Block | Input | Units per side | Unit side (um) | Unit (fF) | Per side (pF) |
 |---|---|---|---|---|---|---|
 | CS1 | first | u-y | 7 | 11.95 | 214.2 | 1.499 |
-| CF1 | first | feedback | 31 | 11.95 | 214.2 | 6.640 |
-| C4 | second | v1 | 22 | 7.00 | 73.5 | 1.617 |
-| C5 | second | u-y | 5 | 7.00 | 73.5 | 0.367 |
-| CF2 | second | feedback | 27 | 7.00 | 73.5 | 1.984 |
-| CV1 | comparator | v1 | 9 | 7.00 | 73.5 | 0.661 |
-| CV2 | comparator | v2 | 11 | 7.00 | 73.5 | 0.808 |
+| CF1 | first | feedback | 53 | 11.95 | 214.2 | 11.353 |
+| C4 | second | v1 | 23 | 7.00 | 73.5 | 1.690 |
+| C5 | second | u-y | 3 | 7.00 | 73.5 | 0.220 |
+| CF2 | second | feedback | 29 | 7.00 | 73.5 | 2.131 |
+| CV1 | comparator | v1 | 15 | 7.00 | 73.5 | 1.102 |
+| CV2 | comparator | v2 | 19 | 7.00 | 73.5 | 1.396 |
 
 ## Realised gains
 
-The state scales are 0.2258 for v1 and 0.1847 for v2. The comparator weights are unit counts, since only their ratio matters to a single-bit decision.
+The state scales are 0.1316 for v1 and 0.1040 for v2. The comparator weights are unit counts, since only their ratio matters to a single-bit decision.
 
 | Capacitor | Ratio | Target | Realised | Error (%) |
 |---|---|---|---|---|
-| CS1 | CS1/CF1 | 0.2258 | 0.2258 | +0.00 |
-| C4 | C4/CF2 | 0.8182 | 0.8148 | -0.41 |
-| C5 | C5/CF2 | -0.1847 | -0.1852 | +0.24 |
-| CV1 | weight | 9.0000 | 9.0000 | +0.00 |
-| CV2 | weight | 11.0000 | 11.0000 | +0.00 |
+| CS1 | CS1/CF1 | 0.1316 | 0.1321 | +0.36 |
+| C4 | C4/CF2 | 0.7900 | 0.7931 | +0.39 |
+| C5 | C5/CF2 | -0.1040 | -0.1034 | -0.50 |
+| CV1 | weight | 15.0099 | 15.0000 | -0.07 |
+| CV2 | weight | 19.0000 | 19.0000 | +0.00 |
 
 ## Swings and DC range
 
 | Input | Peak v1 (V) | Peak v2 (V) |
 |---|---|---|
-| -3 dBFS tone | 0.397 | 0.370 |
-| +0.5 FS DC | 0.339 | 0.218 |
-| -0.5 FS DC | 0.339 | 0.218 |
+| -3 dBFS tone | 0.229 | 0.210 |
+| +0.5 FS DC | 0.158 | 0.093 |
+| -0.5 FS DC | 0.198 | 0.123 |
 
-The largest DC input that keeps both swings within +/-0.5 V is 0.724 of full scale (bisection over 4096-cycle runs from reset, both signs). For +0.25 of full scale the rounded loop gives a bitstream mean of 0.250 over 200 cycles after 56.
+The largest DC input that keeps both swings within +/-0.285 V is 0.714 of full scale (bisection over 4096-cycle runs from reset, both signs). For +0.25 of full scale the rounded loop gives a bitstream mean of 0.250 over 200 cycles after 56.
 
 The loop model follows the phase schedule with no added delay. A run with the bit held one cycle longer misses that mean and overloads, so the check refuses it.
 
