@@ -243,6 +243,12 @@ first landing (L1 to L5), and the landed design was read as netlists and wavefor
        saturation at those crossings, for 1.2 dB of gain (57.3 dB at ss_hot).
      - ``ota1_loop`` and ``integ1_settle`` at every corner on the extraction, and the crossing
        run.
+   * - F4
+     - Rejection read at 0 and 135 mV only; v1's 0.397 V peak left the first OTA unsaturated at
+       ss_hot.
+     - Serious
+     - Cascoded bias mirror; states scaled to 80% of the simulated range.
+     - ``ota1_psrr`` to the peak; ``make range``.
 
 Review of the model, its benches, the sequencer bench and the flow
 ------------------------------------------------------------------

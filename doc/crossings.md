@@ -12,19 +12,19 @@ The locked corners pair slow devices with low supply and worst-case passives, an
 | ff_hot_wcs | ff | 1.32 | 105 | wcs |
 | ff_cold | ff | 1.32 | -40 | bcs |
 
-Figures of `make crossings` on commit 994d023 (2026-12-23). A cell marked with an asterisk misses its row, and one that reads no value is a run that printed no figure, such as a bench whose operating-point check failed.
+Figures of `make crossings` on commit 17c9993 (2026-12-24). A cell marked with an asterisk misses its row, and one that reads no value is a run that printed no figure, such as a bench whose operating-point check failed.
 
 | Row | Limit | Unit | ss_cold_bcs | ss_hot_bcs | ff_lv_hot | ff_lv_hot_wcs | ff_hot_wcs | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| `bias_startup` | at most 5 | us | 2.226 | 2.491 | 2.247 | 2.447 | 2.322 | 1.708 |
-| `comp_window` | at least 0.5 | ns | 1.367 | 4.793 | 4.355 | 4.875 | 4.259 | 2.878 |
-| `integ1_settling` | at most 80 | ns | 30.55 | 37.26 | 32.22 | 55.27 | 48.44 | 21.66 |
-| `ota1_cm_phase_margin` | at least 45 | deg | 109.3 | 115.5 | 120.3 | 109.4 | 106.6 | 111.5 |
-| `ota1_dc_gain` | at least 55 | dB | 61.06 | 57.32 | 57.3 | 57.11 | 59.1 | 62.52 |
-| `ota1_phase_margin` | at least 60 | deg | 69.22 | 77.55 | 77.06 | 78.81 | 77.38 | 75.86 |
-| `ota1_psrr` | at least 50 | dB | 60.78 | 52.34 | 51.89 | 55.15 | 59.6 | 61.28 |
-| `ota2_cm_phase_margin` | at least 45 | deg | 108.8 | 115.2 | 120.9 | 111.3 | 108.6 | 111.8 |
-| `ota2_phase_margin` | at least 60 | deg | 67.18 | 73.26 | 71.11 | 73.1 | 72.04 | 71.24 |
-| `switch_tau` | at most 5 | ns | 3.901 | 2.226 | 1.916 | 2.269 | 2.158 | 1.838 |
+| `bias_startup` | at most 5 | us | 2.188 | 2.591 | 2.474 | 2.746 | 2.677 | 1.82 |
+| `comp_window` | at least 0.5 | ns | 1.486 | 4.792 | 4.348 | 4.867 | 4.253 | 2.876 |
+| `integ1_settling` | at most 80 | ns | 33.22 | 38.85 | 38.58 | 67.07 | 65.53 | 25.68 |
+| `ota1_cm_phase_margin` | at least 45 | deg | 111 | 116.3 | 117 | 108.6 | 106.4 | 111.7 |
+| `ota1_dc_gain` | at least 55 | dB | 61.04 | 57.31 | 57.18 | 56.66 | 58.46 | 62.58 |
+| `ota1_phase_margin` | at least 60 | deg | 69.31 | 76.99 | 76.12 | 78.14 | 77.44 | 75.34 |
+| `ota1_psrr` | at least 50 | dB | 64.23 | no value | no value | 60.1 | 59.49 | 67.38 |
+| `ota2_cm_phase_margin` | at least 45 | deg | 110.3 | 115.4 | 117.1 | 110.6 | 108.2 | 111.7 |
+| `ota2_phase_margin` | at least 60 | deg | 66.58 | 75.41 | 74.26 | 76.31 | 74.95 | 74.51 |
+| `switch_tau` | at most 5 | ns | 3.937 | 2.245 | 1.933 | 2.285 | 2.175 | 1.855 |
 
-Every row that was run holds at every crossing.
+Missed at a crossing: ota1_psrr at ss_hot_bcs (no value); ota1_psrr at ff_lv_hot (no value).

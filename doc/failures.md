@@ -478,3 +478,38 @@ about 80 s before the bench starts, so those figures came out about 80 s high (1
 in the CI run of commit 49e4919, where the bench ran 935 s). The figures now leave links out. The
 modulator bench's times of the runs before commit 8c2f746 in this file were read the same way and
 are high by as much.
+
+## Supply rejection at the loop's swing
+
+**The rejection bench read the first OTA only near balance.** ota1_psrr held the differential
+output at 0 and ±135 mV, while the selection scaled v1 to a peak of 0.397 V against a constant
+range of ±0.5 V. Read at every quarter of that peak, the bench refused the states from 0.298 V up
+at ss_hot (the low side's NMOS cascode 15 mV out of saturation there, 58 mV at 0.397 V), and at
+ff_hot the rejection fell to 44 dB at 0.4 V. Two causes showed up, and both are mended.
+
+**Longer PMOS cascodes and sources gained nothing.** On the bench's deck at ss_hot with the
+extracted leaves, the rejection with the output 0.2 V apart read 51.1 dB, at its low-frequency
+end. PMOS cascodes of 12/1 µm fingers (and their replica) read 50.8 dB and top sources of 12/2 µm
+fingers 50.4 dB, so the PMOS side's output conductance was not the path.
+
+**The bias current followed the supply.** The same deck showed the output common mode moving
+0.64 V per volt of VDD from 40 Hz to 100 kHz, where the frozen CMFB holds CMC only through its
+capacitors, and 3.3 V per volt near 2 Hz, where the bench's common-mode servo peaks. Off balance
+the two halves turn that into a differential output. The cause was the constant-gm core, whose
+current moved 61%/V at ss_hot: its NMOS mirror runs in weak inversion with XM3's drain on VBP, and
+drain-induced barrier lowering moved XM3's current with it. With the bias's outputs held by ideal
+sources the rejection at 0.2 V read 62.9 dB, and with an ideal NMOS mirror 65.8 dB. Longer mirror
+devices took the sensitivity to 44%/V (4/4 µm, 53.5 dB) and 26%/V (1/8 µm), and a self-cascode to
+26%/V. A cascoded mirror biased from stacked diodes in XM2's branch, with XM2 at 2 µm, leaves
+8%/V at tt and ss_hot and 16%/V at ss_cold, and reads 63.2 dB at 0.2 V and 59.8 dB at 0.25 V.
+These were ngspice runs of the bench's deck with edited netlists, outside signoff.
+
+**The output range at ss_hot is ±0.285 V.** With the new bias, the NMOS cascode still leaves
+saturation just below 0.3 V at ss_hot, and more range would need new output devices. The states
+are scaled to 80% of the range that the bench now prints at each corner (make range), which takes
+CF1 from 31 to 53 units and fills an 11 by 11 array. ota1_psrr then reads up to 0.230 V.
+
+**The planted CF2 slip stopped reaching the SNDR row.** With v2 scaled to 0.21 V, CF2 with half of
+its units no longer clipped, and the model read 78.4 dB at ff_hot and 79.5 dB at tt (signoff sim of
+the model bench on a patched copy). The slip now keeps 7 of the 29 units, which reads 56.3 to
+59.8 dB at the four corners.
