@@ -59,7 +59,7 @@ Cvalid valid 0 50f
 .option rshunt=1e12 reltol=2e-3 klu
 .csparam per={period}
 .csparam tend={tstop}
-.csparam twin0={ten + 24*period}
+.csparam twin0={ten + 20*period}
 .csparam vhalf={vdd/2}
 .tran 1n {tstop} 0 5n
 .control
@@ -69,7 +69,7 @@ set xtrtol=10
 save v(clk) v(dout) v(xdut.done) v(xdut.rst) v(xdut.v1p) v(xdut.v1m)
 * Decision windows. At 2e-3 the StrongARM's regeneration from an input of a few millivolts is
 * lost, and both sides end level (3 of 200 cycles at tt, 4 at ff_hot); 1e-4 decides them, and on
-* the comparator bench 2e-4 was the loosest that decided +-0.1 mV right. From the 24th cycle,
+* the comparator bench 2e-4 was the loosest that decided +-0.1 mV right. From the 20th cycle,
 * before the integrators are released, each window runs at 1e-4 from 0.5 ns before the fall of
 * CLK, which ends phase 1 and fires LAT, until DONE rises, or for 12 ns if it does not; the rest
 * of each cycle runs at 2e-3. A stop condition that has fired is deleted before the run resumes.
@@ -94,6 +94,11 @@ while tw < tend
     stop when v(xdut.done) > $&half
   end
   resume
+  let now = time[length(time) - 1]
+  if now > tw2 + 1n
+    echo "error: the transient ran past the decision window that ends at $&tw2 s"
+    break
+  end
   option reltol=2e-3
   delete all
   let tw = tw + per
@@ -101,6 +106,11 @@ while tw < tend
     stop when time = $&tw
   end
   resume
+  let now = time[length(time) - 1]
+  if tw < tend and now > tw + 1n
+    echo "error: the transient ran past the decision window that starts at $&tw s"
+    break
+  end
 end
 let v1 = v(xdut.v1p) - v(xdut.v1m)
 wrdata dc_run.txt v(clk) v(dout) v(xdut.rst) v1 v(xdut.done)

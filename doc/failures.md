@@ -513,3 +513,12 @@ CF1 from 31 to 53 units and fills an 11 by 11 array. ota1_psrr then reads up to 
 its units no longer clipped, and the model read 78.4 dB at ff_hot and 79.5 dB at tt (signoff sim of
 the model bench on a patched copy). The slip now keeps 7 of the 29 units, which reads 56.3 to
 59.8 dB at the four corners.
+
+**The model's DC run restarted itself at ff_hot.** In the first clean-clone run after the change
+the transistor half of model_dc at ff_hot left its decision-window loop after the third window:
+ngspice let the transient run to its end, and the next resume started a new run without the
+sequencer's Icarus image, which went on until the run was stopped by hand at 34 minutes. The same
+deck opening its windows from the 20th cycle, as the modulator bench does, ran through at all four
+corners (signoff sim of model_dc, 114 windows each), as did windows opened 1 ns before the fall of
+CLK. The deck now opens them from the 20th cycle, and it stops with an error whenever the transient
+has run past the window that it waits for, which a copy of the failing deck did after 2 windows.
