@@ -179,6 +179,8 @@ def loop_plot(run):
         reject.semilogx(data[:, 0], data[:, 1], label=label, linewidth=0.8)
     reject.axhline(50, color="red", linewidth=0.6, linestyle=":")
     reject.set_xlim(1, 1e6)
+    # a balanced output of the symmetric extraction reads near 180 dB at low frequency
+    reject.set_ylim(40, 120)
     reject.set_xlabel("Frequency (Hz)")
     reject.set_ylabel("Rejection (dB)")
     reject.set_title("OTA1 supply rejection, tt")

@@ -433,7 +433,7 @@ def model_overrides(figures, vref, circuit=True, seed=1):
 
 def run_model(folder, overrides, plusargs, name="model"):
     """Compile the model's bench with these parameters and run it; returns its folder."""
-    folder = Path(folder) / name
+    folder = (Path(folder) / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):

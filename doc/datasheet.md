@@ -3,12 +3,12 @@
 Yarrin is a second-order, single-bit, switched-capacitor delta-sigma modulator for IHP SG13G2. It
 digitises the differential output of a resistive bridge with ±0.6 V full scale into a bitstream at
 5.12 MHz. With an oversampling ratio of 128 the signal band is 20 kHz, where the model gives an SNDR
-of 81.4 dB for a -6 dBFS tone at its worst corner. The macro runs from one 1.2 V supply over -40 to
+of 81.2 dB for a -6 dBFS tone at its worst corner. The macro runs from one 1.2 V supply over -40 to
 105 °C, takes its ±0.3 V reference and its mid-supply VCM from outside, and has an enable pin: EN low
 powers it down to 1.3 µA at worst (1.32 V, 105 °C), and after EN rises VALID tells the host when the
 bitstream can be decimated. A sinc3 decimator behind the bitstream is not part of the macro.
 
-Every figure below comes from the clean-clone CI run of commit 49e4919 (2026-12-24), which runs
+Every figure below comes from the clean-clone CI run of commit e61758e (2026-12-24), which runs
 `signoff run` on `signoff/yarrin.toml` and `signoff/yarrin_int1.toml`, unless it names another run.
 The plots, the peak SNDR, the dynamic range and the overload figures come from `make datasheet`
 (`yarrin/datasheet.py`), run by hand on that run's folders.
@@ -17,14 +17,15 @@ The plots, the peak SNDR, the dynamic range and the overload figures come from `
 
 | Parameter | Value | Condition | Source |
 |---|---|---|---|
-| SNDR, -6 dBFS at 3.67 kHz, 20 kHz band | 81.4 dB | worst corner (ff_hot) | model |
-| Peak SNDR | 83.0 dB | -3 dBFS, ff_hot | model |
-| Dynamic range | 88 dB | ff_hot, extrapolated from -100 to -40 dBFS | model |
-| Supply power while converting | 0.618 mW | tt | transistors |
+| SNDR, -6 dBFS at 3.67 kHz, 20 kHz band | 81.2 dB | worst corner (ss_hot) | model |
+| Peak SNDR | 81.9 dB | -3 dBFS, ss_hot | model |
+| Dynamic range | 87 dB | ss_hot, extrapolated from -100 to -40 dBFS | model |
+| Supply power while converting | 0.535 mW | tt | transistors |
 | Enable to VALID | 16.35 µs | every corner | transistors |
-| Power-down current, CLK stopped | 1.31 µA | ff_hot (1.32 V, 105 °C) | transistors |
-| Input-referred offset, untrimmed | -0.18 mV mean, 0.37 mV sigma | 10 mismatch samples, tt | transistors |
-| Bitstream mean for +0.15 V DC | 0.25 | every corner | transistors |
+| Power-down current, CLK stopped | 1.32 µA | ff_hot (1.32 V, 105 °C) | transistors |
+| Input-referred offset, untrimmed | +0.39 mV mean, 0.45 mV sigma | 10 mismatch samples, tt | transistors |
+| Bitstream mean for +0.15 V DC | 0.24 to 0.26 | every corner | transistors |
+| Supply rejection to the differential output, DC to 1 MHz | 61.3 dB | ss_hot, v1 up to its peak | transistors |
 
 "Transistors" means the whole macro in ngspice with the three drawn leaves of the first integrator
 as their extractions and the other blocks as schematics with estimated wire loads. "Model" means the
@@ -67,7 +68,7 @@ carries the droop that it leaves.
 
 The loop is set 1 of the published fifteen-path second-order structure: the first integrator
 integrates u - y, the second v1 - u - y, and a StrongARM comparator decides on v1 + v2 through a
-passive summer of 9 and 11 units. Both integrators are stray-insensitive and delaying. Phase 1 is
+passive summer of 15 and 19 units. Both integrators are stray-insensitive and delaying. Phase 1 is
 high while CLK is high: the first integrator samples the input on Cs1 (1.5 pF a side) and the
 summer takes v1 and v2. The comparator fires when CLK falls, and DOUT changes shortly after. In
 phase 2 the DAC switches the sampling capacitors to REFP or REFN once the comparator has decided,
@@ -104,78 +105,81 @@ sequencer's netlist after the kit's OpenROAD flow.
 
 | Row | Description | Limit | Worst | At | Source |
 |---|---|---|---|---|---|
-| `dc_mean` | bitstream mean, +0.15 V DC, 200 cycles after 56 | 0.22 to 0.28 | 0.25 | every corner | transistors |
+| `dc_mean` | bitstream mean, +0.15 V DC, 200 cycles after 56 | 0.22 to 0.28 | 0.24 to 0.26 | every corner | transistors |
 | `dc_mean_typical` | the same at tt alone | 0.22 to 0.28 | 0.25 | tt | transistors |
 | `wake_time` | EN to VALID | ≤ 20 µs | 16.35 µs | every corner | transistors |
-| `supply_power` | supply power while converting, reference excluded | ≤ 1.3 mW | 0.618 mW | tt | transistors |
-| `pd_current` | supply current, EN low and CLK stopped low or high | ≤ 2 µA | 1.31 µA | ff_hot | transistors |
-| `ota1_dc_gain` | first OTA gain in its SC feedback, worst phase | ≥ 55 dB | 57.28 dB | ss_hot | transistors |
-| `ota1_phase_margin` | first OTA phase margin, worst phase | ≥ 60° | 72.56° | ss_cold | transistors |
-| `integ1_settling` | first integrator to 0.1% | ≤ 80 ns | 61.11 ns | ss_hot | transistors |
-| `integ1_settling` | the same on the flat extraction | ≤ 80 ns | 61.0 ns | ss_hot | extracted integrator |
-| `ota1_psrr_mismatch` | first OTA supply rejection, DC to 1 MHz, 10 mismatch samples | ≥ 50 dB | 56.16 dB | tt | transistors |
-| `ota1_psrr` | the same, nominal devices | ≥ 50 dB | 55.62 dB | ss_hot | transistors |
-| `ota1_psrr_1mhz` | rejection at 1 MHz, 10 samples (stretch) | ≥ 60 dB | 59.55 dB, missed | tt, sample 4 | transistors |
-| `ota1_cm_phase_margin` | first OTA common-mode loop | ≥ 45° | 103.3° | ss_cold | transistors |
-| `ota2_phase_margin` | second OTA phase margin, worst phase | ≥ 60° | 69.44° | ss_cold | transistors |
-| `ota2_cm_phase_margin` | second OTA common-mode loop | ≥ 45° | 102.9° | ss_cold | transistors |
-| `bias_startup` | bias from zero current to 5% of final | ≤ 5 µs | 2.72 µs | ss_hot | schematic |
-| `sndr` | SNDR, -6 dBFS, 20 kHz | ≥ 76 dB | 81.42 dB | ff_hot | model |
-| `sndr_stretch` | the same (stretch) | ≥ 80 dB | 81.42 dB, met | ff_hot | model |
-| `model_agreement` | corrected mean, model against transistors | ≤ 0.02 | 9.7e-5 | ss_hot | transistors and model |
+| `supply_power` | supply power while converting, reference excluded | ≤ 1.3 mW | 0.535 mW | tt | transistors |
+| `pd_current` | supply current, EN low and CLK stopped low or high | ≤ 2 µA | 1.32 µA | ff_hot | transistors |
+| `ota1_dc_gain` | first OTA gain in its SC feedback, worst phase | ≥ 55 dB | 57.12 dB | ss_hot | transistors |
+| `ota1_phase_margin` | first OTA phase margin, worst phase | ≥ 60° | 72.89° | ss_cold | transistors |
+| `integ1_settling` | first integrator to 0.1% | ≤ 80 ns | 65.66 ns | ss_hot | transistors |
+| `integ1_settling` | the same on the flat extraction | ≤ 80 ns | 65.51 ns | ss_hot | extracted integrator |
+| `ota1_psrr_mismatch` | first OTA supply rejection, DC to 1 MHz, v1 up to its peak, 10 mismatch samples | ≥ 50 dB | 63.64 dB | tt, sample 2 | transistors |
+| `ota1_psrr` | the same, nominal devices | ≥ 50 dB | 61.29 dB | ss_hot | transistors |
+| `ota1_psrr_1mhz` | rejection at 1 MHz, 10 samples (stretch) | ≥ 60 dB | 63.56 dB, met | tt, sample 2 | transistors |
+| `ota1_cm_phase_margin` | first OTA common-mode loop | ≥ 45° | 104.2° | ss_cold | transistors |
+| `ota2_phase_margin` | second OTA phase margin, worst phase | ≥ 60° | 69.06° | ss_cold | transistors |
+| `ota2_cm_phase_margin` | second OTA common-mode loop | ≥ 45° | 103.3° | ss_cold | transistors |
+| `bias_startup` | bias from zero current to 5% of final | ≤ 5 µs | 2.87 µs | ss_hot | schematic |
+| `sndr` | SNDR, -6 dBFS, 20 kHz | ≥ 76 dB | 81.17 dB | ss_hot | model |
+| `sndr_stretch` | the same (stretch) | ≥ 80 dB | 81.17 dB, met | ss_hot | model |
+| `model_agreement` | corrected mean, model against transistors | ≤ 0.02 | 1.2e-4 | tt | transistors and model |
 | `sequencer_failures` | failed checks of the sequencer bench | 0 | 0 | | RTL |
 | `sequencer_unknown` | unknown outputs after reset | 0 | 0 | | RTL |
 | `flow_violations` | routing violations | 0 | 0 | | routed |
 | `flow_slack_slow` | worst setup or hold slack, slow corner, 5% derate | ≥ 0 ns | 0.424 ns | | routed |
 | `flow_slack_fast` | the same, fast corner | ≥ 0 ns | 0.149 ns | | routed |
-| `switch_tau` | sampling time constant with 1 kΩ, 0.24 to 0.84 V | ≤ 5 ns | 4.65 ns | ss_cold | transistors |
-| `dout_hold` | DOUT change after the sampling CLK edge | ≥ 50 ns | 99.15 ns | ff_hot | transistors |
-| `dout_setup` | DOUT stable before the next CLK edge | ≥ 50 ns | 92.13 ns | ss_cold | transistors |
+| `switch_tau` | sampling time constant with 1 kΩ, 0.24 to 0.84 V | ≤ 5 ns | 4.68 ns | ss_cold | transistors |
+| `dout_hold` | DOUT change after the sampling CLK edge | ≥ 50 ns | 99.16 ns | ff_hot | transistors |
+| `dout_setup` | DOUT stable before the next CLK edge | ≥ 50 ns | 92.08 ns | ss_cold | transistors |
 | `skipped_decisions` | decisions that did not hold through phase 2 | 0 | 0 | every corner | transistors |
-| `input_offset` | input offset, mean ± 3 sigma of 10 samples | ±6 mV | -1.30 to +0.94 mV | tt | transistors |
-| `comp_window` | DONE ahead of phase 2, ±0.1 mV input | ≥ 0.5 ns | 1.64 ns | ss_cold | transistors |
-| `comp_window_ff_low_supply` | the same, ff at 1.08 V, 105 °C | ≥ 0.5 ns | 4.36 ns | ff_hot at 1.08 V | transistors |
+| `input_offset` | input offset, mean ± 3 sigma of 10 samples | ±6 mV | -0.98 to +1.75 mV | tt | transistors |
+| `comp_window` | DONE ahead of phase 2, ±0.1 mV input | ≥ 0.5 ns | 1.73 ns | ss_cold | transistors |
+| `comp_window_ff_low_supply` | the same, ff at 1.08 V, 105 °C | ≥ 0.5 ns | 4.35 ns | ff_hot at 1.08 V | transistors |
 | `comp_window_ff_cold` | the same, ff at 1.32 V, -40 °C | ≥ 0.5 ns | 2.88 ns | ff_hot at -40 °C | transistors |
 
-Every row is met except the stretch row `ota1_psrr_1mhz`, which gates nothing. The README gives
-each row at every corner, and the crossings of supply, temperature and passives that the locked
-corners leave out are in `doc/crossings.md`.
+Every row is met at every locked corner, the stretch rows too. The README gives each row at every
+corner, and the crossings of supply, temperature and passives that the locked corners leave out
+are in `doc/crossings.md`. At two of them, 1.08 V and 105 °C with best-case passives, the first OTA
+leaves saturation before v1's peak swing, so the rejection row has no figure there (Open items).
 
 ## Offset
 
 The macro has no trim. Its input-referred offset, read from the first integrator's drift under a
 fixed alternating DAC pattern with the inputs shorted and averaged over both pattern polarities,
-was -0.18 mV mean with a sigma of 0.37 mV over ten fixed-seed mismatch samples at tt, from -0.84 to
-+0.53 mV. That is -1.30 to +0.94 mV at three sigma, or 0.22% of full scale at most.
+was +0.39 mV mean with a sigma of 0.45 mV over ten fixed-seed mismatch samples at tt, from -0.27 to
++1.27 mV. That is -0.98 to +1.75 mV at three sigma, or 0.29% of full scale at most.
 
 ## Noise and the model's parameters
 
 The model bench simulates each block at the corner and hands the model these parameters (CI run of
-commit 49e4919):
+commit e61758e):
 
 | Parameter | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| First OTA DC gain | `ota1_gain_db` | 60.36 | 61.44 | 57.29 | 59.52 | dB |
-| First loop feedback factor | `ota1_beta` | 0.540 | 0.556 | 0.572 | 0.521 | |
-| First loop crossover | `ota1_loop_ugf_mhz` | 42.7 | 42.3 | 25.8 | 43.6 | MHz |
-| First OTA slew rate | `ota1_slew_v_per_us` | 30.5 | 22.1 | 19.3 | 40.1 | V/µs |
-| Second OTA DC gain | `ota2_gain_db` | 60.34 | 61.43 | 57.29 | 59.49 | dB |
-| Second loop feedback factor | `ota2_beta` | 0.328 | 0.340 | 0.351 | 0.314 | |
-| Second loop time constant | `ota2_tau_ns` | 4.51 | 3.08 | 7.65 | 4.43 | ns |
-| Second OTA slew rate | `ota2_slew_v_per_us` | 30.3 | 26.1 | 16.9 | 35.3 | V/µs |
-| OTA output range, differential | `ota_range_v` | 0.660 | 0.656 | 0.507 | 0.622 | V |
-| First OTA white noise at its input (estimate) | `ota1_noise_estimate_white_nv_rthz` | 4.41 | 3.90 | 6.58 | 4.86 | nV/√Hz |
-| First OTA noise at 1 kHz at its input (estimate) | `ota1_noise_estimate_flicker_1khz_nv_rthz` | 69.2 | 61.4 | 87.6 | 77.4 | nV/√Hz |
-| First OTA sampled white noise a sample (estimate) | `ota1_noise_estimate_sampled_rms_uv` | 39.4 | 34.2 | 45.0 | 45.1 | µV rms |
-| kT/C a sample, both phases (estimate) | `ktc_noise_estimate_rms_uv` | 102.5 | 88.1 | 111.5 | 120.0 | µV rms |
-| Comparator offset | `comp_offset_mv` | -0.005 | -0.025 | 0 | -0.005 | mV |
-| Comparator hysteresis | `comp_hysteresis_mv` | 0 | 0 | -0.010 | 0 | mV |
-| SNDR, -6 dBFS | `sndr_db` | 82.64 | 81.70 | 82.18 | 81.42 | dB |
+| First OTA DC gain | `ota1_gain_db` | 60.27 | 61.44 | 57.14 | 59.27 | dB |
+| First loop feedback factor | `ota1_beta` | 0.613 | 0.625 | 0.642 | 0.597 | |
+| First loop crossover | `ota1_loop_ugf_mhz` | 37.8 | 41.6 | 23.8 | 36.0 | MHz |
+| First OTA slew rate | `ota1_slew_v_per_us` | 23.3 | 19.3 | 16.0 | 28.0 | V/µs |
+| Second OTA DC gain | `ota2_gain_db` | 60.24 | 61.44 | 57.14 | 59.23 | dB |
+| Second loop feedback factor | `ota2_beta` | 0.347 | 0.357 | 0.370 | 0.335 | |
+| Second loop time constant | `ota2_tau_ns` | 4.89 | 2.91 | 7.93 | 5.13 | ns |
+| Second OTA slew rate | `ota2_slew_v_per_us` | 25.7 | 25.4 | 14.1 | 24.8 | V/µs |
+| OTA output range where the model clips, differential | `ota_range_v` | 0.685 | 0.657 | 0.521 | 0.678 | V |
+| First OTA white noise at its input (estimate) | `ota1_noise_estimate_white_nv_rthz` | 4.67 | 3.88 | 6.81 | 5.40 | nV/√Hz |
+| First OTA noise at 1 kHz at its input (estimate) | `ota1_noise_estimate_flicker_1khz_nv_rthz` | 69.1 | 60.7 | 87.4 | 77.3 | nV/√Hz |
+| First OTA sampled white noise a sample (estimate) | `ota1_noise_estimate_sampled_rms_uv` | 39.2 | 34.0 | 44.9 | 45.1 | µV rms |
+| kT/C a sample, both phases (estimate) | `ktc_noise_estimate_rms_uv` | 102.3 | 88.0 | 111.2 | 119.7 | µV rms |
+| Comparator offset | `comp_offset_mv` | -0.005 | 0 | 0 | -0.005 | mV |
+| Comparator hysteresis | `comp_hysteresis_mv` | 0 | 0.040 | -0.010 | 0 | mV |
+| SNDR, -6 dBFS | `sndr_db` | 82.45 | 82.06 | 81.17 | 81.30 | dB |
 
-The unit counts read from the netlists are 7 and 31 for Cs1 and Cf1, 22, 5 and 27 for C4, C5 and
-CF2, and 9 and 11 for the summer. The comparator's staircase resolves 10 µV, so its offset and
+The unit counts read from the netlists are 7 and 53 for Cs1 and Cf1, 23, 3 and 29 for C4, C5 and
+CF2, and 15 and 19 for the summer. The comparator's staircase resolves 10 µV, so its offset and
 hysteresis are figures of the nominal devices to that step; the loop's untrimmed offset (Offset,
-above) includes mismatch.
+above) includes mismatch. The OTA's output range of the model is where its open-loop gain has
+fallen tenfold, far beyond the range in which it keeps every device saturated (±0.285 V at ss_hot),
+to which the loop is scaled (`doc/coefficients.md`).
 
 The OTA noise is read from the first OTA's own devices in its phase-2 network, referred to its input
 with the loop's feedback factor, and fitted as white noise plus flicker noise. The shot noise of the
@@ -186,21 +190,22 @@ model takes as much again for the transfer in phase 2.
 
 ![Spectrum](model_spectrum.png)
 
-*The model's output spectrum for a -6 dBFS tone, 2^16 cycles with a Hann window, at ff_hot, the
+*The model's output spectrum for a -6 dBFS tone, 2^16 cycles with a Hann window, at ss_hot, the
 corner of the lowest SNDR.*
 
 ![SNDR against level](model_sndr_level.png)
 
-*SNDR against input level at ff_hot. The peak is 83.0 dB at -3 dBFS; above -2 dBFS the second
-integrator runs into its output range, and the loop overloads at full scale.*
+*SNDR against input level at ss_hot. The peak is 81.9 dB at -3 dBFS; above -2 dBFS the loop starts
+to overload (76.0 dB at -1 dBFS), and at full scale it fails (46.1 dB).*
 
 ## Overload
 
-An input of 1.2 of full scale held for 1000 cycles drives both integrators to their clipping range
-(0.62 V at ff_hot). Once the input returns to the -6 dBFS tone, the model's integrator states are
-back inside their normal swing within 7 cycles (1.4 µs). The largest DC input for which both states stay inside
-the OTA's range from reset is 0.757 of full scale with the ff_hot parameters, against 0.724 in the
-coefficient selection, which holds the ideal loop to ±0.5 V (`doc/coefficients.md`).
+An input of 1.2 of full scale held for 1000 cycles drives both integrators to the model's clipping
+range (0.521 V at ss_hot). Once the input returns to the -6 dBFS tone, the model's integrator states
+are back inside their normal swing within 15 cycles (2.9 µs). The largest DC input for which both
+states stay inside that clipping range from reset is 0.818 of full scale with the ss_hot
+parameters. The coefficient selection, which holds the ideal loop to the ±0.285 V in which the
+first OTA keeps every device saturated, gives 0.714 of full scale (`doc/coefficients.md`).
 
 ## First OTA
 
@@ -208,25 +213,29 @@ coefficient selection, which holds the ideal loop to ±0.5 V (`doc/coefficients.
 
 *Left: the first OTA's loop gain in its switched-capacitor feedback in phase 1 and phase 2 at tt,
 from the loop bench's voltage and current injection. Right: its rejection from the supply to the
-differential output in both phases and at three output states. Both come from the extracted
-leaves.*
+differential output in both phases, at a balanced output and at v1's peak swing either way (the
+bench reads the quarters between them too). Both come from the extracted leaves.*
 
-The transient cross-check of the rejection disagrees with this AC bench by 4.4 dB with the tone on
-both supplies (README, Supply rejection), and stays open.
+The rejection falls as the output moves off balance, since the two halves of the OTA then turn a
+common-mode movement of the output into a differential one; it is read at every quarter of v1's
+peak swing. The transient cross-check of an earlier version of this AC bench disagreed with it by
+4.4 dB with the tone on both supplies (README, Supply rejection), and stays open.
 
 ## Layout
 
 ![First integrator](yarrin_int1_layout.png)
 
 The first integrator is drawn: its OTA with a common-centroid input pair, its CMFB, and its
-switched-capacitor array with the Cs1 and Cf1 units in one common-centroid array inside a ring of
-dummies, 0.07 mm² for the parent. In that run it was clean in the kit's KLayout DRC (antenna
+switched-capacitor array with the 7 Cs1 and 53 Cf1 units of each side in one 11 by 11
+common-centroid array inside a ring of dummies, 0.09 mm² for the parent. In that run it was clean in the kit's KLayout DRC (antenna
 rules are not run) and matched in netgen LVS.
 The other blocks are simulated from their schematics and are not drawn.
 
 ## Open items
 
-Three items stay open on `signoff/pending`: the run time of the long benches against the 5 minutes
-at ss_cold on one thread that Yarrin architecture (Simulation time) gives them, the transient cross-check of the rejection bench, and one
-planted schematic slip in the drawn switch array that the switch row cannot see (LVS catches it).
-The README gives each with its figure.
+Four items stay open on `signoff/pending`: the run time of the long benches against the 5 minutes
+at ss_cold on one thread that Yarrin architecture (Simulation time) gives them, the transient
+cross-check of the rejection bench, the first OTA's output range at the hot 1.08 V crossings with
+best-case passives (0.190 and 0.220 V against v1's peak of 0.229 V, so the rejection bench gives no
+figure there), and one planted schematic slip in the drawn switch array that the switch row cannot
+see (LVS catches it). The README gives each with its figure.

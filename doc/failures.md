@@ -502,12 +502,17 @@ sources the rejection at 0.2 V read 62.9 dB, and with an ideal NMOS mirror 65.8 
 devices took the sensitivity to 44%/V (4/4 µm, 53.5 dB) and 26%/V (1/8 µm), and a self-cascode to
 26%/V. A cascoded mirror biased from stacked diodes in XM2's branch, with XM2 at 2 µm, leaves
 8%/V at tt and ss_hot and 16%/V at ss_cold, and reads 63.2 dB at 0.2 V and 59.8 dB at 0.25 V.
-These were ngspice runs of the bench's deck with edited netlists, outside signoff.
+These were ngspice runs of the bench's deck with edited netlists, outside signoff. The cascoded
+core runs 14% below its earlier current at tt and 9% at ss_hot, which took the first integrator's
+settling at ss_hot from 61.1 to 65.7 ns on the leaves and the supply power at tt from 0.618 to
+0.535 mW (CI runs of commits 49e4919 and e61758e, the latter with the scaled states too).
 
 **The output range at ss_hot is ±0.285 V.** With the new bias, the NMOS cascode still leaves
 saturation just below 0.3 V at ss_hot, and more range would need new output devices. The states
 are scaled to 80% of the range that the bench now prints at each corner (make range), which takes
-CF1 from 31 to 53 units and fills an 11 by 11 array. ota1_psrr then reads up to 0.230 V.
+CF1 from 31 to 53 units and fills an 11 by 11 array. ota1_psrr then reads up to 0.230 V. At the
+hot 1.08 V crossings with best-case passives the range is only 0.190 V (ss_hot_bcs) and 0.220 V
+(ff_lv_hot) (make crossings on commit 17c9993), below that peak, and the case is listed.
 
 **The planted CF2 slip stopped reaching the SNDR row.** With v2 scaled to 0.21 V, CF2 with half of
 its units no longer clipped, and the model read 78.4 dB at ff_hot and 79.5 dB at tt (signoff sim of
@@ -517,7 +522,7 @@ the model bench on a patched copy). The slip now keeps 7 of the 29 units, which 
 **The model's DC run restarted itself at ff_hot.** In the first clean-clone run after the change
 the transistor half of model_dc at ff_hot left its decision-window loop after the third window:
 ngspice let the transient run to its end, and the next resume started a new run without the
-sequencer's Icarus image, which went on until the run was stopped by hand at 34 minutes. The same
+sequencer's Icarus image, which was still running when the whole run was ended at 34 minutes. The same
 deck opening its windows from the 20th cycle, as the modulator bench does, ran through at all four
 corners (signoff sim of model_dc, 114 windows each), as did windows opened 1 ns before the fall of
 CLK. The deck now opens them from the 20th cycle, and it stops with an error whenever the transient
