@@ -44,7 +44,8 @@ range`, Supply rejection below).
 Every figure in this section comes from one clean-clone run of `.ci/run` on commit e61758e
 (2026-12-24), which runs `signoff run signoff/yarrin.toml` and `signoff run
 signoff/yarrin_int1.toml` whole, unless it names another run. The whole run took 1741 s on eight
-cores. A row holds at every corner unless it names fewer, and an empty cell is a corner that the
+cores. The clean-clone run of commit 2034a76, which changed only the documents and the datasheet
+script, read every row's figure the same, in 1645 s. A row holds at every corner unless it names fewer, and an empty cell is a corner that the
 specification does not ask for.
 
 The Source column says what was simulated:
@@ -260,7 +261,7 @@ at which every device stays saturated. `make range` runs it at the four locked c
 smallest. In the run above it read 0.485 V at tt, 0.500 V at ss_cold, 0.285 V at ss_hot and
 0.450 V at ff_hot; at ss_hot the low side's NMOS cascode is the first device to leave saturation.
 Off balance, the two halves of the OTA turn any common-mode movement of its output into a
-differential one, so the rejection falls as the state grows: at ss_hot from 68 dB at balance to
+differential one, so the rejection falls as the state grows: at ss_hot from 71 dB at balance to
 61 dB at the peak. The bias generator's core is cascoded so that its currents, and with them the
 output common mode, follow the supply by only 8%/V at tt and ss_hot (`doc/failures.md`, Supply
 rejection at the loop's swing).
@@ -313,7 +314,7 @@ extracted; `doc/crossings.md` holds the table. Every row holds at every crossing
 1.08 V and 105 °C with best-case passives (ss_hot_bcs and ff_lv_hot), where the bias gives the
 OTA about 1.33 times the overdrive of ss_hot, the first OTA stays saturated only to 0.190 and
 0.220 V of differential output, below v1's peak of 0.229 V, so `ota1_psrr` gives no figure there.
-In runs of the bench's deck by hand on that circuit, the rejection at the peak state read 52.3 dB
+In runs of the bench's deck outside signoff on that circuit, the rejection at the peak state read 52.3 dB
 (ss_hot_bcs) and 56.1 dB (ff_lv_hot), with the NMOS cascode 17 and 4 mV out of saturation. More
 range there needs new output devices in the OTA; the case stands on the pending list
 (`ota1_psrr_hot_crossings`). Earlier crossing runs, on commits 18c7eb3 and 994d023, are in
