@@ -17,6 +17,8 @@ XRS VDD rs VSS rsil w=0.5u l=1500u
 * differential output (51 dB at 0.2 V at ss_hot). The cascodes hold XM3's drain at XM4's, which
 * leaves 8%/V at tt and ss_hot and 16%/V at ss_cold, where XM3C keeps 0.17 V across it.
 * L = 2 um in XM2 takes a further third off; the whole core is 14% below its uncascoded current.
+* XM3 and XM4 at 4/2 um keep vn0 near 0.38 V at ss_cold, and the 8/1 um cascodes add a low VGS
+* on top, so that XM2 still keeps 0.25 V across it under the stacked diodes there.
 XM3C d1 vn0c m3 VSS sg13_lv_nmos w=8u l=1u
 XM3 m3 vn0 VSS VSS sg13_lv_nmos w=4u l=2u
 XM4C vn0c vn0c vn0 VSS sg13_lv_nmos w=8u l=1u
